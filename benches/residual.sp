@@ -19,6 +19,8 @@ rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 300n 0 301n {vdd})
 rreset reset_source rst_n 50
 vcal_en cal_en 0 {vdd}
+vcal_avg1 cal_avg1 0 0
+vcal_avg0 cal_avg0 0 0
 
 * read-back select: entries 0 to 3 (P8, N8, P7, N7), 50 ns each from 15.70 us
 vsel3 cal_sel3 0 0
@@ -32,7 +34,7 @@ rinp inp_source vinp 100
 vinn_source inn_source 0 {vcm}
 rinn inn_source vinn 100
 
-xdut vinp vinn vref vcm vdd 0 clk rst_n cal_en cal_sel3 cal_sel2 cal_sel1 cal_sel0
+xdut vinp vinn vref vcm vdd 0 clk rst_n cal_en cal_avg1 cal_avg0 cal_sel3 cal_sel2 cal_sel1 cal_sel0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid cal_done cal_sat
 + cal_word9 cal_word8 cal_word7 cal_word6 cal_word5 cal_word4 cal_word3 cal_word2 cal_word1 cal_word0 heacal
 
@@ -54,6 +56,16 @@ meas tran x_p_min min v(xdut.xcdacp.x) from=1.6u to=15.62u
 meas tran x_p_max max v(xdut.xcdacp.x) from=1.6u to=15.62u
 meas tran x_n_min min v(xdut.xcdacn.x) from=1.6u to=15.62u
 meas tran x_n_max max v(xdut.xcdacn.x) from=1.6u to=15.62u
+let x_cal_min_v = x_p_min
+if x_n_min < x_p_min
+  let x_cal_min_v = x_n_min
+end
+let x_cal_max_v = x_p_max
+if x_n_max > x_p_max
+  let x_cal_max_v = x_n_max
+end
+echo x_cal_min_v = $&x_cal_min_v
+echo x_cal_max_v = $&x_cal_max_v
 foreach half p n
   foreach unit 8_0 8_1 8_2 8_3 8_4 8_5 8_6 8_7 8_8 8_9 8_10 8_11 8_12 8_13 8_14 8_15 7_0 7_1 7_2 7_3 7_4 7_5 7_6 7_7 6_0 6_1 6_2 6_3 5_0 5_1 4_0 3_0 3_1 3_2 3_3 3_4 3_5 3_6 3_7 2_0 2_1 2_2 2_3 1_0 1_1 0_0 9_0 b_0 b_1 b_2 g_0 g_1 g_2 g_3 g_4 g_5 g_6 g_7 g_8 g_9 g_10 g_11 g_12 g_13 g_14 g_15 g_16 g_17 g_18 g_19 g_20 g_21 g_22 g_23 g_24 g_25 g_26 g_27 gt
     print @c.xdut.xcdac{$half}.xc{$unit}.c1[capacitance] >> capacitors.txt

@@ -23,9 +23,14 @@ def average(time, current, start, stop):
     return float(np.trapezoid(i, t) / (stop - start))
 
 
-def conversion_windows(time, dvalid, threshold, count):
-    """The last `count` whole conversions: windows between successive rising edges of dvalid."""
+def conversion_windows(time, dvalid, threshold, count, after=None):
+    """The last `count` whole conversions: windows between successive rising edges of dvalid.
+
+    With `after`, every window must start later than that time (the end of calibration).
+    """
     edges = rising_edges(time, dvalid, threshold)
+    if after is not None:
+        edges = edges[edges > after]
     if len(edges) < count + 1:
         raise ValueError(f"{len(edges)} conversions ended, {count + 1} needed")
     edges = edges[-(count + 1):]
@@ -36,7 +41,11 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     table = read_table(folder / "currents.txt")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    windows = conversion_windows(table["time"], table["dvalid"], vdd / 2, 2)
+    done = rising_edges(table["time"], table["cal_done"], vdd / 2)
+    if len(done) != 1:
+        raise ValueError(f"cal_done rose {len(done)} times, once expected")
+    print(f"calibration done at {done[0] * 1e6:.3f} us")
+    windows = conversion_windows(table["time"], table["dvalid"], vdd / 2, 2, after=done[0])
     start, stop = windows[0][0], windows[-1][1]
     print(f"averaging over {len(windows)} conversions, {start * 1e6:.3f} us to {stop * 1e6:.3f} us")
     total = 0.0

@@ -1,7 +1,7 @@
 * Heacal converter
 * The deck gives the global parameters dev_<half>_<unit> (a deviations file) and the d_cosim
 * model heacal_ctrl_model that runs the controller image.
-.subckt heacal vinp vinn vref vcm vdd vss clk rst_n cal_en
+.subckt heacal vinp vinn vref vcm vdd vss clk rst_n cal_en cal_avg1 cal_avg0
 + cal_sel3 cal_sel2 cal_sel1 cal_sel0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + dvalid cal_done cal_sat cal_word9 cal_word8 cal_word7 cal_word6 cal_word5 cal_word4 cal_word3
 + cal_word2 cal_word1 cal_word0
@@ -59,9 +59,11 @@ xcomp1 top_n top_p comp1_clk comp1_p comp1_n vdd vss comp1
 xcomp2 top_n top_p comp2_clk comp2_ooc comp2_en comp2_out vdd vss comp2
 
 * controller
-ainputs [clk rst_n cal_en comp1_p comp1_n comp2_out cal_sel3 cal_sel2 cal_sel1 cal_sel0]
-+ [d_clk d_rst_n d_cal_en d_comp1_p d_comp1_n d_comp2_out d_cal_sel3 d_cal_sel2 d_cal_sel1 d_cal_sel0] heacal_sense
-actrl [d_clk d_rst_n d_cal_en d_comp1_p d_comp1_n d_comp2_out d_cal_sel3 d_cal_sel2 d_cal_sel1 d_cal_sel0]
+ainputs [cal_avg1 cal_avg0 clk rst_n cal_en comp1_p comp1_n comp2_out cal_sel3 cal_sel2 cal_sel1 cal_sel0]
++ [d_cal_avg1 d_cal_avg0 d_clk d_rst_n d_cal_en d_comp1_p d_comp1_n d_comp2_out d_cal_sel3 d_cal_sel2
++ d_cal_sel1 d_cal_sel0] heacal_sense
+actrl [d_cal_avg1 d_cal_avg0 d_clk d_rst_n d_cal_en d_comp1_p d_comp1_n d_comp2_out d_cal_sel3 d_cal_sel2
++ d_cal_sel1 d_cal_sel0]
 + [d_trk d_trk_drv d_hold d_xrst d_comp1_clk d_comp2_clk d_comp2_ooc d_comp2_en d_p_up9 d_p_up8
 + d_p_up7 d_p_up6 d_p_up5 d_p_up4 d_p_up3 d_p_up2 d_p_up1 d_p_up0 d_p_dn9 d_p_dn8 d_p_dn7 d_p_dn6
 + d_p_dn5 d_p_dn4 d_p_dn3 d_p_dn2 d_p_dn1 d_p_dn0 d_n_up9 d_n_up8 d_n_up7 d_n_up6 d_n_up5 d_n_up4

@@ -5,7 +5,7 @@
 // keeps each port in one 32-bit VPI word and stalls on a wider one. The instance's output
 // node list reads o2, o1, o0 from their top bits down, exactly as one 85-bit vector would.
 module heacal_cosim (
-  input  wire [9:0]  i,
+  input  wire [11:0] i,
   output wire [20:0] o2,
   output wire [31:0] o1,
   output wire [31:0] o0
@@ -19,6 +19,7 @@ module heacal_cosim (
     .clk       (i[9]),
     .rst_n     (i[8]),
     .cal_en    (i[7]),
+    .cal_avg   (i[11:10]),
     .comp1_p   (i[6]),
     .comp1_n   (i[5]),
     .comp2_out (i[4]),

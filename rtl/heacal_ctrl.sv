@@ -5,6 +5,7 @@ module heacal_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cal_en,
+  input  logic [1:0] cal_avg,
   input  logic       comp1_p,
   input  logic       comp1_n,
   input  logic       comp2_out,
@@ -45,6 +46,15 @@ module heacal_ctrl (
 
   assign reset_n = reset_sync[1];
 
+  // Calibration enable synchronizer
+  // cal_en may change near reset release, so it is read only through two flops to keep mode,
+  // comp2_en and trk_drv from taking different values of it.
+  logic [1:0] cal_en_sync;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) cal_en_sync <= 2'b00;
+    else        cal_en_sync <= {cal_en_sync[0], cal_en};
+
   // Sequencer state
   mode_t      mode;
   logic [3:0] step;
@@ -80,16 +90,29 @@ module heacal_ctrl (
   // Stored results, indexed P8, N8, P7, N7, P6, N6, P5, N5
   logic [7:0][7:0] difference;
   logic [7:0][9:0] error_term;
-  logic [6:0] r_plus;
+
+  // Repeats of each swap and its reverse: 1, 2, 4 or 8, read at calibration start
+  logic [1:0]         avg_shift;
+  logic [2:0]         repeat_count;
+  logic [2:0]         repeat_last;
+  logic signed [10:0] r_total;
+
+  assign repeat_last = 3'((4'd1 << avg_shift) - 4'd1);
 
   // Difference and error term of the measurement that ends
   logic [6:0]         r_now;
+  logic signed [10:0] total_now;
+  logic signed [10:0] total_rounded;
   logic signed [7:0]  difference_now;
   logic signed [11:0] term_above;
   logic signed [11:0] term_now;
 
-  assign r_now          = meas_half ? code_n : code_p;
-  assign difference_now = $signed({1'b0, r_plus}) - $signed({1'b0, r_now});
+  assign r_now     = meas_half ? code_n : code_p;
+  assign total_now = r_total - 11'(r_now);
+
+  // Mean of the repeats, rounded half up like the error terms
+  assign total_rounded  = avg_shift == 2'd0 ? total_now : total_now + (11'sd1 <<< (avg_shift - 2'd1));
+  assign difference_now = 8'(total_rounded >>> avg_shift);
 
   // Sum the error terms already stored for this half, which are zero below the capacitor
   // being measured because they are cleared by reset and filled top down.
@@ -105,6 +128,9 @@ module heacal_ctrl (
       mode        <= START;
       step        <= '0;
       meas        <= '0;
+      avg_shift   <= '0;
+      repeat_count <= '0;
+      r_total     <= '0;
       trk_drv     <= 1'b0;
       hold_rise   <= 1'b1;
       xrst        <= 1'b1;
@@ -114,7 +140,6 @@ module heacal_ctrl (
       rail_p_dn   <= '0;
       rail_n_up   <= '0;
       rail_n_dn   <= '0;
-      r_plus      <= CODE_MID;
       difference  <= '0;
       error_term  <= '0;
       dout        <= '0;
@@ -126,8 +151,9 @@ module heacal_ctrl (
 
       case (mode)
         START: begin
-          step <= '0;
-          if (cal_en) begin
+          step      <= '0;
+          avg_shift <= cal_avg;
+          if (cal_en_sync[1]) begin
             mode      <= SETTLE;
             comp2_en  <= 1'b1;
             comp2_ooc <= 1'b1;
@@ -184,20 +210,26 @@ module heacal_ctrl (
               rail_n_up <= '0;
               rail_n_dn <= '0;
               if (r_now == 7'd0 || r_now == 7'd127) cal_sat <= 1'b1;
-              if (meas_minus) begin
+              if (!meas_minus) begin
+                r_total <= r_total + 11'(r_now);
+                meas    <= meas + 4'd1;
+              end else if (repeat_count != repeat_last) begin
+                r_total      <= total_now;
+                repeat_count <= repeat_count + 3'd1;
+                meas         <= meas - 4'd1;
+              end else begin
                 difference[meas[3:1]] <= difference_now;
                 error_term[meas[3:1]] <= term_now[9:0];
-              end else begin
-                r_plus <= r_now;
+                r_total               <= '0;
+                repeat_count          <= '0;
+                meas                  <= meas + 4'd1;
               end
-              if (meas == 4'd15) begin
+              if (meas == 4'd15 && repeat_count == repeat_last) begin
                 mode      <= CONVERT;
                 trk_drv   <= 1'b1;
                 comp2_ooc <= 1'b0;
                 comp2_en  <= 1'b0;
                 cal_done  <= 1'b1;
-              end else begin
-                meas <= meas + 4'd1;
               end
             end
 
@@ -262,7 +294,8 @@ module heacal_ctrl (
 
   always_ff @(negedge clk or negedge reset_n) begin
     if (!reset_n) begin
-      trk_keep   <= 1'b1;
+      // Clear trk_keep together with trk_drv, so that trk cannot pulse while they clear.
+      trk_keep   <= 1'b0;
       hold_keep  <= 1'b1;
       comp1_gate <= 1'b0;
       comp2_gate <= 1'b0;

@@ -38,3 +38,12 @@ def test_too_few_conversions_fail():
     dvalid = np.where((time % 2e-6) > 1.9e-6, 1.5, 0.0)
     with pytest.raises(ValueError):
         conversion_windows(time, dvalid, 0.75, 2)
+
+
+def test_windows_start_after_calibration():
+    time = np.linspace(0, 10e-6, 10001)
+    dvalid = np.where((time % 2e-6) > 1.9e-6, 1.5, 0.0)
+    windows = conversion_windows(time, dvalid, 0.75, 2, after=4.5e-6)
+    assert windows[0][0] > 4.5e-6
+    with pytest.raises(ValueError):
+        conversion_windows(time, dvalid, 0.75, 2, after=6.5e-6)

@@ -53,7 +53,7 @@ def test_cosim_image_builds(tmp_path, capsys):
     assert roots == ["heacal_cosim"]
     root = text.split(".scope module", 2)[1]
     ports = re.findall(r'\.port_info \d+ /(\w+) (\d+) "(\w+)"', root)
-    assert ports == [("INPUT", "10", "i"), ("OUTPUT", "21", "o2"), ("OUTPUT", "32", "o1"),
+    assert ports == [("INPUT", "12", "i"), ("OUTPUT", "21", "o2"), ("OUTPUT", "32", "o1"),
                      ("OUTPUT", "32", "o0")]
 
 

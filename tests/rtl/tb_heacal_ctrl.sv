@@ -23,6 +23,7 @@ module tb_heacal_ctrl;
   logic       clk = 1'b0;
   logic       rst_n;
   logic       cal_en = 1'b0;
+  logic [1:0] cal_avg = 2'd0;
   logic       comp1_p = 1'b0;
   logic       comp1_n = 1'b1;
   logic       comp2_out = 1'b0;
@@ -36,7 +37,7 @@ module tb_heacal_ctrl;
   wire [9:0] cal_word;
 
   heacal_ctrl dut (
-    .clk(clk), .rst_n(rst_n), .cal_en(cal_en),
+    .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .cal_avg(cal_avg),
     .comp1_p(comp1_p), .comp1_n(comp1_n), .comp2_out(comp2_out), .cal_sel(cal_sel),
     .trk(trk), .trk_drv(trk_drv), .hold(hold), .xrst(xrst),
     .comp1_clk(comp1_clk), .comp2_clk(comp2_clk), .comp2_ooc(comp2_ooc), .comp2_en(comp2_en),
@@ -65,6 +66,8 @@ module tb_heacal_ctrl;
   real ctot [0:1];
   real injection [0:1];
   real offset1, offset2;
+  real comp2_noise = 0.0;
+  integer noise_seed = 11;
   real vin;
 
   // Capacitance switched by a pattern of drivers, from two tables of 32 entries per half,
@@ -118,6 +121,7 @@ module tb_heacal_ctrl;
 
   always @(posedge comp2_clk) begin
     comp2_input = top(1) - top(0) + offset2;
+    if (comp2_noise > 0.0) comp2_input = comp2_input + comp2_noise * $dist_normal(noise_seed, 0, 100000) / 1.0e5;
     comp2_out <= #5 comp2_input > 0.0;
   end
 
@@ -179,7 +183,11 @@ module tb_heacal_ctrl;
   int         exp_sum [0:1];
   logic [9:0] exp_decision, exp_dout;
   logic       exp_dvalid, exp_cal_done, exp_cal_sat;
-  int         exp_r_plus;
+  int         exp_total;
+  int         ref_avg = 0;
+  int         ref_repeat = 0;
+  bit         ref_back = 0;
+  logic       ref_cal_en = 0;
   int         exp_diff [0:7];
   int         exp_term [0:7];
   int         comp1_rises, comp2_rises;
@@ -207,7 +215,9 @@ module tb_heacal_ctrl;
     exp_dvalid = 0;
     exp_cal_done = 0;
     exp_cal_sat = 0;
-    exp_r_plus = 64;
+    exp_total = 0;
+    ref_repeat = 0;
+    ref_back = 0;
     for (int k = 0; k < 8; k++) begin
       exp_diff[k] = 0;
       exp_term[k] = 0;
@@ -224,13 +234,21 @@ module tb_heacal_ctrl;
     r = exp_code[h];
     if (r == 0 || r == 127) exp_cal_sat = 1;
     if (comp2_rises != 7) fail($sformatf("measurement %0d had %0d comp2_clk pulses", ref_meas, comp2_rises));
+    ref_back = 0;
     if (ref_meas[0] == 0) begin
-      exp_r_plus = r;
+      exp_total = exp_total + r;
+    end else if (ref_repeat != (1 << ref_avg) - 1) begin
+      exp_total = exp_total - r;
+      ref_repeat++;
+      ref_back = 1;
     end else begin
-      exp_diff[index] = exp_r_plus - r;
+      exp_total = exp_total - r;
+      exp_diff[index] = int'($floor(exp_total / real'(1 << ref_avg) + 0.5));
       above = 0;
       for (int k = 0; k < 4; k++) above = above + exp_term[2*k + h];
       exp_term[index] = int'($floor(exp_diff[index] - above / 2.0 + 0.5));
+      exp_total = 0;
+      ref_repeat = 0;
     end
   endtask
 
@@ -240,9 +258,12 @@ module tb_heacal_ctrl;
       R_RESET: begin
         if (rst_n === 1'b1) begin
           ref_sync++;
+          // cal_en counts as sampled on the first edge after release, through two flops
+          if (ref_sync == 1) ref_cal_en = cal_en;
           if (ref_sync == 3) begin
             ref_step = 0;
-            ref_mode = cal_en ? R_SETTLE : R_CONVERT;
+            ref_avg = cal_avg;
+            ref_mode = ref_cal_en ? R_SETTLE : R_CONVERT;
             comp1_rises = 0;
           end
         end
@@ -264,7 +285,9 @@ module tb_heacal_ctrl;
           rest_frame();
           ref_step = 0;
           comp2_rises = 0;
-          if (ref_meas == 15) begin
+          if (ref_back) begin
+            ref_meas--;
+          end else if (ref_meas == 15) begin
             ref_mode = R_CONVERT;
             exp_cal_done = 1;
             comp1_rises = 0;
@@ -496,6 +519,10 @@ module tb_heacal_ctrl;
   always @(negedge comp2_clk)
     if (checking && rst_n === 1'b1 && clk !== 1'b0) fail("comp2_clk fell while clk was high");
 
+  // trk must never rise while reset is asserted
+  always @(posedge trk)
+    if (checking && rst_n !== 1'b1) fail("trk rose while reset was asserted");
+
   // Test steps
 
   // Assert reset 20 ns after a rising edge and release it 30 ns after one
@@ -639,6 +666,51 @@ module tb_heacal_ctrl;
     end
   endtask
 
+  // Read every stored difference through cal_sel into read_back, checked against the reference
+  int read_back [0:7];
+  int noiseless [0:7];
+
+  task automatic read_differences();
+    @(posedge clk);
+    #10;
+    for (int index = 0; index < 8; index++) begin
+      cal_sel = 4'(index);
+      #1 read_back[index] = int'($signed(cal_word));
+      if (read_back[index] != exp_diff[index])
+        fail($sformatf("entry %0d D = %0d, expected %0d", index, read_back[index], exp_diff[index]));
+    end
+    cal_sel = 4'd0;
+  endtask
+
+  // Spread of R = D/2 about its noiseless value over repeated calibrations with a noisy Comp2
+  localparam int  NOISE_RUNS = 24;
+  localparam real NOISE_V    = 2.0e-3;
+
+  task automatic averaged_spread(input int setting, output real spread);
+    real deviation, sum, sum_squares;
+    int  count;
+    sum = 0.0;
+    sum_squares = 0.0;
+    count = 0;
+    cal_avg = 2'(setting);
+    comp2_noise = NOISE_V;
+    for (int run = 0; run < NOISE_RUNS; run++) begin
+      restart(1);
+      wait_converting();
+      if (cal_sat !== 1'b0) fail($sformatf("cal_avg %0d: cal_sat rose with a noisy Comp2", setting));
+      read_differences();
+      for (int index = 0; index < 8; index++) begin
+        deviation = (read_back[index] - noiseless[index]) / 2.0;
+        sum = sum + deviation;
+        sum_squares = sum_squares + deviation * deviation;
+        count++;
+      end
+    end
+    spread = $sqrt(sum_squares / count - (sum / count) * (sum / count));
+    comp2_noise = 0.0;
+    cal_avg = 2'd0;
+  endtask
+
   task automatic compare_results(input string name);
     for (int k = 0; k < 8; k++)
       if (saved_diff[k] != exp_diff[k] || saved_term[k] != exp_term[k])
@@ -762,6 +834,53 @@ module tb_heacal_ctrl;
     wait_converting();
     compare_results("calibration after a reset during a frame");
     repeat (3) @(frame_start);
+
+    $display("[tb] reset in the second half of cycle 4 of a frame");
+    wait (ref_mode == R_CONVERT && ref_step == 4);
+    @(negedge clk);
+    #20 rst_n = 1'b0;
+    #1 check_outputs();
+    if (dut.trk_drv !== 1'b0 || dut.trk_keep !== 1'b0 || trk !== 1'b0)
+      fail($sformatf("reset left trk_drv = %b, trk_keep = %b, trk = %b", dut.trk_drv, dut.trk_keep, trk));
+    repeat (2) @(posedge clk);
+    #30 rst_n = 1'b1;
+    wait_converting();
+    compare_results("calibration after a reset in cycle 4");
+
+    $display("[tb] cal_en falls between the first and third edges after reset release");
+    @(posedge clk);
+    #20 rst_n = 1'b0;
+    cal_en = 1'b1;
+    repeat (3) @(posedge clk);
+    #30 rst_n = 1'b1;
+    repeat (2) @(posedge clk);
+    #10 cal_en = 1'b0;
+    wait_converting();
+    if (cal_done !== 1'b1) fail("cal_en was not taken from its synchronizer");
+    compare_results("calibration with cal_en falling after release");
+
+    $display("[tb] averaged measurements, Comp2 noise %0.1f mV rms, %0d calibrations each", NOISE_V * 1e3,
+             NOISE_RUNS);
+    begin
+      real spread [0:3];
+      real expected;
+      set_residual(16.0);
+      restart(1);
+      wait_converting();
+      read_differences();
+      for (int index = 0; index < 8; index++) noiseless[index] = read_back[index];
+      for (int setting = 0; setting < 4; setting++) begin
+        averaged_spread(setting, spread[setting]);
+        $display("[tb] cal_avg %0d (%0d repeats): R spread %0.3f steps rms", setting, 1 << setting,
+                 spread[setting]);
+      end
+      for (int setting = 1; setting < 4; setting++) begin
+        expected = $sqrt(real'(1 << setting));
+        if (spread[0] / spread[setting] < 0.75 * expected || spread[0] / spread[setting] > 1.33 * expected)
+          fail($sformatf("%0d repeats cut the R spread by %0.2f, not about %0.2f", 1 << setting,
+                         spread[0] / spread[setting], expected));
+      end
+    end
 
     if (failures == 0) $display("PASS: 0 failures");
     else $display("FAIL: %0d failures", failures);

@@ -8,7 +8,8 @@
 |---|---|---|
 | clk | in | 8 MHz clock |
 | rst_n | in | Reset, active low. It is asserted asynchronously and released through two flip-flops. Its release starts calibration. |
-| cal_en | in | Sampled at the first clock edge after reset release. Low skips calibration, and the converter runs with zero correction. |
+| cal_en | in | Passed through two flip-flops that reset with rst_n, and used as sampled at the first clock edge after reset release. Low skips calibration, and the converter runs with zero correction. |
+| cal_avg[1:0] | in | Repeats of each measurement: 0, 1, 2 and 3 select 1, 2, 4 and 8. Read at the start of calibration and held steady until cal_done. |
 | comp1_p, comp1_n | in | Comp1 decision, comp1_p high for a positive differential input. Only comp1_p is used. |
 | comp2_out | in | Comp2 decision, high when top_n is above top_p |
 | cal_sel[3:0] | in | Read-back select |
@@ -47,7 +48,7 @@ in calibration steps, rounded half up and clamped to 0..127, where s_i is +1 if 
 
 ## Calibration
 
-Calibration starts at the first clock edge after reset release when cal_en is high. Comp2 is powered (comp2_en) with hold, xrst and comp2_ooc high for 8 cycles. Then 16 measurements of 14 cycles each run in this order: capacitor 8, 7, 6 and 5, each for the P half and then the N half, each as a "+" run and then a "-" run. Calibration takes 232 cycles (29 us) from that first edge. At its end comp2_en falls, cal_done rises and the first frame starts on the same edge.
+Calibration starts at the first clock edge after reset release when cal_en is high. Comp2 is powered (comp2_en) with hold, xrst and comp2_ooc high for 8 cycles. Then the measurements of 14 cycles each run in this order: capacitor 8, 7, 6 and 5, each for the P half and then the N half, each as a "+" run and then a "-" run, the pair repeated N times (N = 1, 2, 4 or 8 from cal_avg). Calibration takes 8 + 224 N cycles from that first edge: 232 cycles (29 us) for N = 1 and 1800 cycles (225 us) for N = 8. At its end comp2_en falls, cal_done rises and the first frame starts on the same edge.
 
 | Cycle of a measurement | Action |
 |---|---|
@@ -59,7 +60,7 @@ Calibration starts at the first clock edge after reset release when cal_en is hi
 | m6, rising | Capacitor i and its lower group exchange rails |
 | m7 to m13 | comp2_clk follows clk. On each falling edge the search decides one bit of the measured half's code, from bit 6 down, and sets the trial of the next bit. |
 
-The search keeps a bit when comp2_out is high on the P half and when it is low on the N half. The code after the falling edge of m13 is the result r of the run. For each capacitor and half the controller stores D = r(+) - r(-), so that R = D/2 is the residual in steps, positive when the capacitor is larger than its lower group. Comp2's offset and the common injection of S1 and S2 cancel in D. The error terms follow top down in quarter steps, each rounded half up:
+The search keeps a bit when comp2_out is high on the P half and when it is low on the N half. The code after the falling edge of m13 is the result r of the run. For each capacitor and half the controller stores D, the mean of r(+) - r(-) over the N pairs rounded half up to a whole step, so that R = D/2 is the residual in steps, positive when the capacitor is larger than its lower group. With N = 1, D = r(+) - r(-) exactly. Comp2's offset and the common injection of S1 and S2 cancel in D. The error terms follow top down in quarter steps, each rounded half up:
 
     e_8 = R_8 / 2
     e_i = (R_i - sum of e_j for j > i) / 2
@@ -79,7 +80,7 @@ Every entry reads 0 after reset and while calibration is skipped.
 
 ## Reset
 
-A reset restarts calibration from the beginning at any time, also during a measurement or a frame. While rst_n is low every output is known: trk and trk_drv low, hold and xrst high, every driver low, comp2_en, comp2_ooc and both comparator clocks low, both codes 64, dout 0, and dvalid, cal_done and cal_sat low. Reset assertion can cut a comparator clock pulse short.
+A reset restarts calibration from the beginning at any time, also during a measurement or a frame. Both registers behind trk clear on reset, so trk cannot pulse while they clear with different delays. While rst_n is low every output is known: trk and trk_drv low, hold and xrst high, every driver low, comp2_en, comp2_ooc and both comparator clocks low, both codes 64, dout 0, and dvalid, cal_done and cal_sat low. Reset assertion can cut a comparator clock pulse short.
 
 ## Co-simulation in ngspice
 
@@ -91,16 +92,17 @@ and load it with a model such as
 
     .model heacal_ctrl_model d_cosim simulation="ivlng" delay=0.1n sim_args=["/abs/path/build/heacal_ctrl.vvp"]
 
-The instance takes 10 input nodes and 85 output nodes, in this order:
+The instance takes 12 input nodes and 85 output nodes, in this order:
 
 | Input nodes | Signal |
 |---|---|
-| 1 | clk |
-| 2 | rst_n |
-| 3 | cal_en |
-| 4, 5 | comp1_p, comp1_n |
-| 6 | comp2_out |
-| 7 to 10 | cal_sel[3] down to cal_sel[0] |
+| 1, 2 | cal_avg[1], cal_avg[0] |
+| 3 | clk |
+| 4 | rst_n |
+| 5 | cal_en |
+| 6, 7 | comp1_p, comp1_n |
+| 8 | comp2_out |
+| 9 to 12 | cal_sel[3] down to cal_sel[0] |
 
 | Output nodes | Signal |
 |---|---|
@@ -115,7 +117,7 @@ The instance takes 10 input nodes and 85 output nodes, in this order:
 | 73 to 75 | dvalid, cal_done, cal_sat |
 | 76 to 85 | cal_word[9] down to cal_word[0] |
 
-The wrapper has one input vector `i[9:0]` and three output vectors `o2[20:0]`, `o1[31:0]` and `o0[31:0]`, whose concatenation is the 85 outputs above with output node 1 as the top bit of `o2`. The output is split because ngspice's Icarus shim keeps each port in one 32-bit word. With a single 85-bit port, ngspice 45 hangs at the first time point at which one of bits 23 to 31 is high. The shim takes the ports in their declared order, so the node list is the same as for one vector.
+The wrapper has one input vector `i[11:0]` and three output vectors `o2[20:0]`, `o1[31:0]` and `o0[31:0]`, whose concatenation is the 85 outputs above with output node 1 as the top bit of `o2`. The output is split because ngspice's Icarus shim keeps each port in one 32-bit word. With a single 85-bit port, ngspice 45 hangs at the first time point at which one of bits 23 to 31 is high. The shim takes the ports in their declared order, so the node list is the same as for one vector.
 
 Set the input adc_bridge's in_low equal to its in_high (for example both `{vdd/2}`). An input between the two thresholds becomes an unknown value, and Icarus counts both 0 to X and X to 1 as rising edges, so a clock edge that lands in that band advances the controller twice. The `d_cosim` model adds its own output delay (`delay`, 1 ns unless set).
 
@@ -135,3 +137,6 @@ The testbench took about 70 s of CPU inside the `.ci/run` of commit 00d86b6. It 
 - A full-scale ramp for each set. Calibrated, in 1/16 LSB steps, the worst DNL must stay below 0.25 LSB. With calibration skipped, in 1/4 LSB steps, it must exceed 0.25 LSB. A code-density DNL is known to one ramp step.
 - A 15 LSB residual, beyond the search range, for which cal_sat must rise, and saturated searches that give the widest error terms (±238 quarter steps).
 - A reset during a measurement and one during a frame, each followed by a calibration identical to an undisturbed one.
+- A reset in the second half of cycle 4, where trk_drv is high and trk already low. Both registers behind trk must read 0, and trk must never rise while rst_n is low.
+- cal_en falling between the first and third clock edges after reset release. Calibration must still run, as the synchronized value says.
+- Every cal_avg setting with a Comp2 that adds fixed-seed Gaussian noise of 2 mV rms at each decision, 24 calibrations each. D is read back and compared bit for bit with the reference, and the spread of R about its noiseless value must fall by the square root of N within -25 % and +33 %.
