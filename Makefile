@@ -1,11 +1,12 @@
 # Heacal build and checks
 
 PYTHON ?= python3
+SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/heacal_ctrl.vvp
 RTL := rtl/heacal_cosim.sv rtl/heacal_ctrl.sv
 
-.PHONY: all deps rtl deviations run test pytest signoff clean
+.PHONY: all deps rtl layout deviations run test pytest signoff stress crossings averaged clean
 
 all: rtl
 
@@ -13,6 +14,18 @@ deps:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
 
 rtl: $(VVP)
+
+# Comparator core GDS, one Magic script a cell
+CORE := comp1 comp2 vcm_switch
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+GDS := $(foreach cell,$(CORE),build/layout/$(cell).gds)
+
+layout: $(GDS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "no GDS written for $*"; exit 1; }
 
 $(VVP): $(RTL)
 	@mkdir -p build
@@ -26,6 +39,26 @@ deviations:
 run: rtl
 	signoff sim signoff/heacal.toml dc --corner tt --at vdd=1.5
 	@cat build/signoff/heacal.sim.dc/spec/dc/tt_vdd_1.5/command.log
+
+# Runs outside CI, whose figures are recorded in doc/crossings.rst
+
+# dc at slow with a seed-1 set at the kit's older 2.8 %·um MIM matching
+stress: rtl
+	@mkdir -p build/stress
+	$(PYTHON) -m heacal.deviations --matching stress -o build/stress/deviations.spice
+	set -o pipefail; HEACAL_DEVIATIONS=build/stress/deviations.spice signoff sim signoff/heacal.toml dc --corner slow --at vdd=1.4 --out build/stress/signoff \
+	  | tee build/stress/dc_slow.txt
+
+# Each block's shortest bench and dc at the crossings of the specification's ranges
+crossings: rtl layout
+	@mkdir -p build/crossings
+	set -o pipefail; signoff run benches/crossings.toml -v | tee build/crossings/run.txt; \
+	  cp build/signoff/crossings/spec/table.md build/crossings/table.md
+
+# dc at tt with 4 repeats of each residual measurement
+averaged: rtl layout
+	@mkdir -p build/averaged
+	set -o pipefail; HEACAL_REPEATS=4 signoff sim signoff/heacal.toml dc --corner tt --at vdd=1.5 --out build/averaged/signoff | tee build/averaged/dc_tt.txt
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests

@@ -20,13 +20,17 @@ FRAME_CYCLES = 16
 RESET_NS = 300.0
 
 # The controller starts on the third rising edge after reset release, and its calibration then takes
-# 8 cycles of Comp2 settling and 16 measurements of 14 cycles
+# 8 cycles of Comp2 settling and 16 measurements of 14 cycles, each repeated cal_avg times
 START_NS = 625.0
-CALIBRATION_CYCLES = 8 + 16 * 14
-FIRST_FRAME_S = (START_NS + CALIBRATION_CYCLES * CLOCK_NS) * 1e-9
 
 # A planted MSB excess in both halves, so that calibration has something to remove
-MSB_RESIDUAL_LSB = 4.0
+# 3 LSB leaves each half's total inside +/-7 LSB of the +/-8 LSB range with three sigma (3.9 LSB) of
+# MSB residual at the kit's pessimistic 2.8 %·um matching.
+MSB_RESIDUAL_LSB = 3.0
+
+# Deviation set and repeats, which the stress and averaging make targets change
+DEVIATIONS = os.environ.get("HEACAL_DEVIATIONS", "netlist/deviations.spice")
+REPEATS = {"1": 0, "2": 1, "4": 2, "8": 3}
 
 LSB_V = 2.0 / 1024
 
@@ -66,10 +70,15 @@ def input_steps(inputs_lsb, first_frame_s, vcm, edge_s=20e-9):
     return plus, minus
 
 
-def deck(env, devices_path, inputs_lsb, stop_s, readback_s):
+def first_frame_s(repeats):
+    return (START_NS + (8 + 16 * 14 * repeats) * CLOCK_NS) * 1e-9
+
+
+def deck(env, devices_path, inputs_lsb, stop_s, readback_s, repeats):
     vdd = float(env["SIGNOFF_VDD"])
     vcm = float(env["SIGNOFF_VCM"])
-    plus, minus = input_steps(inputs_lsb, FIRST_FRAME_S, vcm)
+    average = REPEATS[str(repeats)]
+    plus, minus = input_steps(inputs_lsb, first_frame_s(repeats), vcm)
     select = [(0.0, [0, 0, 0, 0])]
     slot = 50e-9
     for entry in range(16):
@@ -115,6 +124,8 @@ rclock clock_source clk 50
 vreset reset_source 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 1}n {{vdd}})
 rreset reset_source rst_n 50
 vcal_en cal_en 0 {{vdd}}
+vcal_avg1 cal_avg1 0 {(average >> 1) * vdd}
+vcal_avg0 cal_avg0 0 {(average & 1) * vdd}
 {chr(10).join(select_sources)}
 
 * inputs through 100 ohm each
@@ -123,7 +134,7 @@ rinp inp_source vinp 100
 vinn_source inn_source 0 pwl({pwl(minus)})
 rinn inn_source vinn 100
 
-xdut vinp vinn vref vcm vdd 0 clk rst_n cal_en cal_sel3 cal_sel2 cal_sel1 cal_sel0
+xdut vinp vinn vref vcm vdd 0 clk rst_n cal_en cal_avg1 cal_avg0 cal_sel3 cal_sel2 cal_sel1 cal_sel0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid cal_done cal_sat
 + cal_word9 cal_word8 cal_word7 cal_word6 cal_word5 cal_word4 cal_word3 cal_word2 cal_word1 cal_word0 heacal
 
@@ -172,22 +183,28 @@ def main():
     if not image.is_file():
         raise RuntimeError(f"{image} is missing: run make rtl")
 
-    devs = deviations.with_msb_residual(deviations.read(ROOT / "netlist" / "deviations.spice"), MSB_RESIDUAL_LSB)
+    repeats = int(os.environ.get("HEACAL_REPEATS", "1"))
+    if str(repeats) not in REPEATS:
+        raise ValueError(f"HEACAL_REPEATS must be one of {', '.join(REPEATS)}")
+    source = ROOT / DEVIATIONS
+    print(f"deviations from {DEVIATIONS}, {repeats} repeat(s) of each measurement", flush=True)
+    devs = deviations.with_msb_residual(deviations.read(source), MSB_RESIDUAL_LSB)
     devices_path = folder / "deviations.spice"
     devices_path.write_text(deviations.render(devs))
 
     inputs = CARRY_INPUTS_LSB + OVER_INPUTS_LSB
     frame = FRAME_CYCLES * CLOCK_NS * 1e-9
-    readback = FIRST_FRAME_S + (len(inputs) + 0.25) * frame
+    first = first_frame_s(repeats)
+    readback = first + (len(inputs) + 0.25) * frame
     stop = readback + 17 * 50e-9
-    run(env, deck(env, devices_path, inputs, stop, readback))
+    run(env, deck(env, devices_path, inputs, stop, readback, repeats))
 
     table = read_raw(folder / "dc.raw")
     time = table["time"]
     valid = rising_edges(time, table["v(dvalid)"], vdd / 2)
     if len(valid) < len(inputs):
         raise RuntimeError(f"{len(valid)} conversions ended, {len(inputs)} expected")
-    expected = FIRST_FRAME_S + frame * np.arange(1, len(inputs) + 1)
+    expected = first + frame * np.arange(1, len(inputs) + 1)
     if np.max(np.abs(valid[:len(inputs)] - expected)) > 0.6 * frame / FRAME_CYCLES:
         raise RuntimeError("conversions did not end where the cycle plan puts them")
 
@@ -236,9 +253,12 @@ def main():
         print(f"residual {half.upper()}{index}: code {code} half-steps, {measured:+.3f} LSB, "
               f"capacitors {true:+.3f} LSB, error term {words[entry + 8] / 4:+.2f} steps")
 
+    # Each half's MSB residual with the planted excess, from the capacitors of this run
+    totals = {half: capacitors.residuals(weights)[8] for half, (weights, _) in capacitors.converter(table_caps).items()}
+
     stress = float((folder / "stress.txt").read_text().split("=")[-1])
     # Node X over the conversions inside full scale
-    inside = (time > FIRST_FRAME_S) & (time < valid[carry - 1])
+    inside = (time > first) & (time < valid[carry - 1])
     x_low = min(table[f"v(xdut.xcdac{half}.x)"][inside].min() for half in "pn")
     x_high = max(table[f"v(xdut.xcdac{half}.x)"][inside].max() for half in "pn")
 
@@ -249,6 +269,8 @@ def main():
     print(f"cal_sat = {status[1]}")
     print(f"residual_error_lsb = {np.max(np.abs(residual_misses)):.4f}")
     print(f"gate_stress_v = {stress:.4f}")
+    print(f"msb_residual_p_lsb = {totals['p']:.4f}")
+    print(f"msb_residual_n_lsb = {totals['n']:.4f}")
     print(f"x_min_v = {x_low:.4f}")
     print(f"x_max_v = {x_high:.4f}")
 

@@ -47,7 +47,7 @@ it. Where the covering part is not built yet, the table names it; such parts are
      - ``cal_sat`` status bit. Deviation sets scaled to large residuals and one beyond range exercise the
        correction. The model prints SNDR with and without calibration.
      - Controller testbench (``tests/rtl``) with 2, -6 and 7.25 LSB MSB residuals and one beyond range;
-       ``dc`` with a planted 4 LSB MSB residual and the rows ``dc_cal_saturated`` and ``dc_residual_error``.
+       ``dc`` with a planted 3 LSB MSB residual and the rows ``dc_cal_saturated`` and ``dc_residual_error``.
        The cocotb bench around the model and the model's SNDR pair are not built yet.
    * - DR-5
      - A trip-point search with ``alterparam`` needs ``reset``, which reloads the kit for every step, so
@@ -131,7 +131,7 @@ plan.
        1.08 LSB, inside the 1.5 LSB limit, although every search had saturated and no correction was
        applied. The same run gave ``cal_sat`` = 1 and ``residual_error_lsb`` = 4.1 LSB.
      - serious
-     - Every ``dc`` run adds the same 4 LSB of MSB residual to both halves, for the transistors and the
-       model alike, and fails on ``cal_sat`` or on a read-back residual more than 0.5 LSB from its
+     - Every ``dc`` run adds the same MSB residual to both halves (3 LSB since RL-1, 4 LSB before), for the
+       transistors and the model alike, and fails on ``cal_sat`` or on a read-back residual more than 0.5 LSB from its
        capacitors' value.
      - Rows ``dc_cal_saturated``, ``dc_residual_error`` and ``dc_calibrated``

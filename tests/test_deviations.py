@@ -16,6 +16,14 @@ def test_spread_follows_the_kit_matching():
     assert np.std(values) == pytest.approx(0.002186, rel=0.3)
 
 
+def test_stress_spread_follows_the_older_model_file():
+    # 2 um units: 2.8 %um / 1.975 um = 1.418 %, about six times the signed-off spread
+    assert deviations.sigma(2, 2, "stress") == pytest.approx(0.014177, rel=1e-3)
+    signed_off = np.array(list(deviations.generate(3)["p"].values())[:-1])
+    stressed = np.array(list(deviations.generate(3, "stress")["p"].values())[:-1])
+    assert np.std(stressed) / np.std(signed_off) == pytest.approx(0.014177 / 0.002186, rel=1e-3)
+
+
 def test_render_and_parse_round_trip():
     values = deviations.generate(5)
     text = deviations.render(values, 5)
