@@ -11,7 +11,4 @@ xbuf2_n gate holdb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24
 xs1 top_p gate vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long for leakage at ff, Ron 23k at ss
 xs2 top_n gate vcm vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* estimated wire loads
-cw_gate gate vss 2f
-cw_holdb holdb vss 0.5f
 .ends vcm_switch

@@ -45,6 +45,20 @@ Comp2
 - Without ``quit`` at the end of ``.control``, ngspice in batch mode ran the analysis a second time and the
   ``.meas`` lines failed on that pass. Every comparator deck now ends with ``quit``.
 
+S1 and S2 layout
+----------------
+
+- Dummies that shared the drain diffusion of S1 and S2 (drain and source on a top plate, gate on vss) were
+  kept by LVS, which found six devices against four. Each dummy now has its own diffusion with every
+  terminal on vss.
+- The first DRC found the buffer NMOS 0.27 um from the PMOS generator's n-well (0.34 um needed) and a poly
+  contact 0.18 um from the ring's tap (0.235 um needed). Both rows were moved apart.
+- Extraction gave 41 aF from the gate line to top_n against 33 aF to top_p, because the gate's metal2
+  jogged under S2. The buffer was moved so that the gate runs straight up the axis of the row, which gives
+  33 aF to each.
+- A metal2 run of holdb put 7.3 aF on top_p only, 0.02 LSB of differential error. It is now metal1, with
+  2.4 aF, and the ``vcm_switch`` row reads 0.006 to 0.008 LSB.
+
 Bootstrapped switch
 -------------------
 
