@@ -64,7 +64,7 @@ pytest: rtl
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration, whole; open items are listed in signoff/pending
-signoff: rtl
+signoff: rtl layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \

@@ -135,3 +135,61 @@ plan.
        transistors and the model alike, and fails on ``cal_sat`` or on a read-back residual more than 0.5 LSB from its
        capacitors' value.
      - Rows ``dc_cal_saturated``, ``dc_residual_error`` and ``dc_calibrated``
+
+The first landing (the whole converter on schematics) was reviewed by reading its cells, benches,
+measurement code and controller, and by rerunning its benches. The findings and what the design now does
+about each are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RL-1
+     - The kit states MIM matching twice, 0.47 %·um in the combined models that the sign-off simulates and
+       2.8 %·um in the older per-device model file. At the second, a rerun of ``dc`` gave 0.87 to 1.12 LSB
+       of code error at slow, and a planted 4 LSB residual brought one seed's MSB residual near the end of
+       the calibration range.
+     - moderate
+     - The committed set stays at the simulated models' statement, and ``heacal/deviations.py`` and the
+       README say why. The planted residual is 3 LSB, so each half stays inside +/-7 LSB with three sigma
+       of MSB residual at 2.8 %·um. The loss at slow was traced to Comp1: its first decision of a frame
+       remembered the previous frame's last decision, through the load of the output latch on the
+       regeneration nodes. Comp1 now buffers those nodes.
+     - ``make stress`` (``dc`` at slow with a seed-1 set at 2.8 %·um), recorded in ``doc/crossings.rst``;
+       the model's yield at both statements comes with the model, not built yet
+   * - RL-2
+     - ``current`` ran with calibration skipped, so the calibration DAC never switched.
+     - minor
+     - ``current`` calibrates and averages two whole conversions after ``cal_done``.
+     - ``supply_current``
+   * - RL-3
+     - Node X during calibration, the input switches' gate stress and Comp1's kickback were printed but
+       judged by no row.
+     - minor
+     - Project rows ``x_cal_low`` and ``x_cal_high`` (``residual``, 0.06 V to 0.94 V),
+       ``input_switch_stress`` (``dc``, at most the devices' 1.8 V rating) and ``comp1_kickback``
+       (``comp1_delay`` at fast, at most 0.16 mV at the top plates, 0.1 LSB input-referred).
+     - The rows themselves; ``bootsw_gate_stress`` stays in ``signoff/pending`` against the VDD budget
+   * - RL-4
+     - Reset set ``trk_keep`` high and ``trk_drv`` low, so ``trk`` could pulse when reset was asserted in
+       the second half of cycle 4.
+     - minor
+     - Both registers clear on reset.
+     - Controller testbench: reset in the second half of cycle 4, and ``trk`` must never rise while
+       ``rst_n`` is low
+   * - RL-5
+     - ``cal_en`` entered the state register unsynchronised, so a late edge could split the mode.
+     - minor
+     - Two-flop synchroniser on ``cal_en``, cleared by ``rst_n``.
+     - Controller testbench: ``cal_en`` falling between the first and third edges after release
+   * - RL-6
+     - ``comp1_clk`` and ``comp2_clk`` are the clock ANDed with a falling-edge enable, glitch-free only
+       while the skew at the gate is below the enable flop's clock-to-output delay.
+     - minor
+     - The kit's clock-gate cell, timed by the flow.
+     - The controller's flow (hold slack rows ``flow_hold_slow`` and ``flow_hold_fast``), not built yet

@@ -21,6 +21,13 @@ Comp1
   The integration MIMs were shrunk from 4.5 um to 4.2 um.
 - The SR output latch settled halfway at the operating point and needed gmin stepping. The benches now
   start every latch with ``.ic``.
+- At slow the first decision of a frame, which follows a reset of seven cycles, remembered the previous
+  frame's last decision: a scratch bench found its trip point at -0.75 mV after a 0 and +0.75 mV after a 1,
+  against under 0.3 mV for decisions in a burst. In ``dc`` at slow this swapped the codes of the inputs at
+  +/-0.5 LSB (511 and 512) and gave 1.0 LSB of code error with the stress set. The NOR output latch loaded
+  latchp and latchn by its stored state. Each regeneration node now drives one minimum inverter, and a
+  NAND latch holds the decision. The trip point of the first decision then moved by under 0.3 mV with the
+  previous decision, and the decision time at slow fell from 9.53 ns to 9.19 ns on the schematic.
 
 Comp2
 -----
@@ -44,6 +51,18 @@ Comp2
   13 s a run.
 - Without ``quit`` at the end of ``.control``, ngspice in batch mode ran the analysis a second time and the
   ``.meas`` lines failed on that pass. Every comparator deck now ends with ``quit``.
+
+Comp1 layout
+------------
+
+- Magic exits 0 after a Tcl error in the script and keeps the old GDS, so make and signoff judged the
+  previous layout. The script now deletes its GDS before drawing.
+- The first side lanes were 0.5 um from the MIM bottom plates, closer than capm.2b_a and capm.11 allow, and
+  a via2 under a capacitor broke capm.8. The lanes and the via stack were moved clear of the plates.
+- The first clean layout decided +1 mV and -1 mV 0.42 ns apart at slow. The inp bus coupled 0.04 fF more to
+  xp than inn did to xn, the ckr lane ran beside outn only, and the tail strip shielded latchp only. The
+  input buses got vdd shields, the clock lanes were mirrored with clk between the outputs, and a second
+  strip was added, which left 0.12 ns.
 
 S1 and S2 layout
 ----------------

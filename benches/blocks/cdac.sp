@@ -42,10 +42,10 @@ ctopn top_n 0 400f
 .control
 set num_threads=1
 save top vref vcm xdut.b8 xdut.b7 xdut.b3 xdut.b0 xdut.x
-+ @m.xdut.xref8.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xgnd8.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcmd8.msky130_fd_pr__nfet_01v8_lvt[id]
-+ @m.xdut.xref0.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xgnd0.msky130_fd_pr__nfet_01v8[id]
-+ @m.xdut.xcmd0.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xbit8.xref.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbit8.xgnd.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbit8.xcmd.msky130_fd_pr__nfet_01v8_lvt[id]
++ @m.xdut.xbit0.xref.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbit0.xgnd.msky130_fd_pr__nfet_01v8[id]
++ @m.xdut.xbit0.xcmd.msky130_fd_pr__nfet_01v8_lvt[id]
 tran 20p 1425n
 linearize
 let step = 20e-12
@@ -97,12 +97,12 @@ print level_ref level_gnd level_vcm
 * paths that conduct at once in series through the bottom plate (ngspice reports id without its sign,
 * so the bottom plate against vcm sets the direction)
 let b0 = v(xdut.b0)
-let ref8 = abs(@m.xdut.xref8.msky130_fd_pr__pfet_01v8_lvt[id])
-let gnd8 = abs(@m.xdut.xgnd8.msky130_fd_pr__nfet_01v8[id])
-let cm8 = abs(@m.xdut.xcmd8.msky130_fd_pr__nfet_01v8_lvt[id])
-let ref0 = abs(@m.xdut.xref0.msky130_fd_pr__pfet_01v8_lvt[id])
-let gnd0 = abs(@m.xdut.xgnd0.msky130_fd_pr__nfet_01v8[id])
-let cm0 = abs(@m.xdut.xcmd0.msky130_fd_pr__nfet_01v8_lvt[id])
+let ref8 = abs(@m.xdut.xbit8.xref.msky130_fd_pr__pfet_01v8_lvt[id])
+let gnd8 = abs(@m.xdut.xbit8.xgnd.msky130_fd_pr__nfet_01v8[id])
+let cm8 = abs(@m.xdut.xbit8.xcmd.msky130_fd_pr__nfet_01v8_lvt[id])
+let ref0 = abs(@m.xdut.xbit0.xref.msky130_fd_pr__pfet_01v8_lvt[id])
+let gnd0 = abs(@m.xdut.xbit0.xgnd.msky130_fd_pr__nfet_01v8[id])
+let cm0 = abs(@m.xdut.xbit0.xcmd.msky130_fd_pr__nfet_01v8_lvt[id])
 let first = floor(250e-9/step)
 let last = floor(1000e-9/step)
 let shoot8 = max(max(min(ref8, gnd8), min(ref8, cm8)*(b8 gt vcm_v)), min(cm8, gnd8)*(b8 lt vcm_v))
