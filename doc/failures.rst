@@ -63,6 +63,11 @@ Comp1 layout
   xp than inn did to xn, the ckr lane ran beside outn only, and the tail strip shielded latchp only. The
   input buses got vdd shields, the clock lanes were mirrored with clk between the outputs, and a second
   strip was added, which left 0.12 ns.
+- With the latch buffers, the first NAND NMOS gate contacts came too close to the vss ring's tap, and two
+  wires narrower than their pads left notches. The NMOS row and the ring were moved down and the wires
+  were drawn at pad height.
+- The first metal2 strap from latchp to its buffer ran beside the buffer's own output column, 0.30 fF that
+  the buffer's gain multiplies. It was moved inside the drains, which left 0.26 fF.
 
 S1 and S2 layout
 ----------------
