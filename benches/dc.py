@@ -30,7 +30,7 @@ MSB_RESIDUAL_LSB = 3.0
 
 # Deviation set and repeats, which the stress and averaging make targets change
 DEVIATIONS = os.environ.get("HEACAL_DEVIATIONS", "netlist/deviations.spice")
-REPEATS = {"1": 0, "2": 1, "4": 2, "8": 3}
+REPEATS = (1, 2, 4, 8)
 
 LSB_V = 2.0 / 1024
 
@@ -77,7 +77,7 @@ def first_frame_s(repeats):
 def deck(env, devices_path, inputs_lsb, stop_s, readback_s, repeats):
     vdd = float(env["SIGNOFF_VDD"])
     vcm = float(env["SIGNOFF_VCM"])
-    average = REPEATS[str(repeats)]
+    average = REPEATS.index(repeats)
     plus, minus = input_steps(inputs_lsb, first_frame_s(repeats), vcm)
     select = [(0.0, [0, 0, 0, 0])]
     slot = 50e-9
@@ -184,8 +184,8 @@ def main():
         raise RuntimeError(f"{image} is missing: run make rtl")
 
     repeats = int(os.environ.get("HEACAL_REPEATS", "1"))
-    if str(repeats) not in REPEATS:
-        raise ValueError(f"HEACAL_REPEATS must be one of {', '.join(REPEATS)}")
+    if repeats not in REPEATS:
+        raise ValueError(f"HEACAL_REPEATS must be one of {REPEATS}")
     source = ROOT / DEVIATIONS
     print(f"deviations from {DEVIATIONS}, {repeats} repeat(s) of each measurement", flush=True)
     devs = deviations.with_msb_residual(deviations.read(source), MSB_RESIDUAL_LSB)

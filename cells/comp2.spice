@@ -84,24 +84,4 @@ xnandb_nb outb out nandb_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 
 xnandb_pa outb qn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnandb_pb outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* estimated wire loads
-cw_inp inp vss 2f
-cw_inn inn vss 2f
-cw_source1 source1 vss 3f
-cw_d1p d1p vss 2f
-cw_d1n d1n vss 2f
-cw_g2p g2p vss 2f
-cw_g2n g2n vss 2f
-cw_source2 source2 vss 2f
-cw_d2p d2p vss 2f
-cw_d2n d2n vss 2f
-cw_g3p g3p vss 2f
-cw_g3n g3n vss 2f
-cw_pbias pbias vss 3f
-cw_tap tap vss 2f
-cw_level level vss 1f
-cw_xp xp vss 1f
-cw_xn xn vss 1f
-cw_qp qp vss 1f
-cw_qn qn vss 1f
 .ends comp2
