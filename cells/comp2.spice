@@ -2,7 +2,8 @@
 .subckt comp2 inp inn clk ooc en out vdd vss
 
 * control inverters
-* PMOS at l=0.35 leak about a millionth of what l=0.15 leaks at fast, so the disabled block draws under 1 nA.
+* PMOS at l=0.35 leak about 1/6000 of what l=0.15 leaks at fast (1.8 pA against 10 nA at 70 C), so the disabled
+* block draws under 1 nA.
 xenb_p enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xenb_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoocb_p oocb ooc vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -69,6 +69,24 @@ Comp1 layout
 - The first metal2 strap from latchp to its buffer ran beside the buffer's own output column, 0.30 fF that
   the buffer's gain multiplies. It was moved inside the drains, which left 0.26 fF.
 
+Comp2 layout
+------------
+
+- Via edges rounded to the 5 nm grid one at a time left some via1 areas at 0.255 um, which Magic wrote
+  without a cut. DRC stayed clean and LVS found three open resistor ends. Every via and wire is now
+  centred on the grid before its edges are computed.
+- With ``topc 0`` or ``botc 0`` the device generator recentres its cell, so placing devices by their
+  bounding box moved the diffusion by 0.155 um or 0.18 um. Devices are placed by their origin with the
+  known shift corrected, and the gate pad offset is taken per device type.
+- After tracks moved, enb shorted to vdd through a via on a source strip, and the level diode's gate was
+  left open. Both tracks were moved or extended.
+- The first layout gave a mean offset of -0.50 mV at fast and a 3 sigma bound of -1.44 mV, so
+  ``comp2_offset`` missed. ckd ran beside qn for 17 um (1.69 fF against 0.67 fF to qp). ckd now runs
+  between qp and qn with a symmetric extent, and the mean is +0.04 mV.
+- The offset sigma at fast tripled (0.34 mV against 0.11 mV). Tail fingers of 3.5 um changed the mirror
+  ratio to the 2 um diode and lifted d1 from 0.67 V to 0.77 V, and narrow input fingers added spread. The
+  tails are now drawn with fingers of 7 um or more and each pair instance as one finger.
+
 S1 and S2 layout
 ----------------
 
