@@ -36,7 +36,7 @@ deviations:
 	$(PYTHON) -m heacal.deviations -o netlist/deviations.spice
 
 # Calibrate and convert at the typical corner, then print the codes
-run: rtl
+run: rtl layout
 	signoff sim signoff/heacal.toml dc --corner tt --at vdd=1.5
 	@cat build/signoff/heacal.sim.dc/spec/dc/tt_vdd_1.5/command.log
 

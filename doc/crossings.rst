@@ -184,8 +184,11 @@ signed-off figure, inside the +/-7 LSB that the calibration range allows for it.
 Averaged calibration
 --------------------
 
-``make averaged`` runs ``dc`` at tt with ``cal_avg`` = 2 (4 repeats of each measurement). Calibration then
-takes 904 cycles. Because devices are silent in a transient, every repeat gives the same search result,
-and the run gave the same codes and read-back words as the single measurement. It shows that the
-averaged sequence runs on transistors. The reduction of Comp2's noise is shown by the controller
-testbench, which adds fixed-seed noise to its Comp2 model.
+``make averaged`` runs ``dc`` at tt with ``cal_avg`` = 2 (4 repeats of each measurement), and calibration
+then takes 904 cycles. It gave the same eight codes as the single measurement (code error 0.282 LSB, fine
+code error 0.176 LSB against 0.176 LSB). One read-back word differed: D of P6 was -5 half-steps against -4,
+for a residual of -4.4 half-steps from the run's capacitors, and the largest residual error was 0.035 LSB
+against 0.030 LSB. Devices are silent in a transient, so this run shows that the averaged sequence works
+on transistors, not that it lowers noise. The reduction of Comp2's noise is shown by the controller
+testbench, which adds fixed-seed noise to its Comp2 model and finds the spread of R falling close to the
+square root of the repeats.

@@ -35,36 +35,53 @@ with its reason.
 
 ## Results
 
-Every figure below comes from the schematics with estimated wire loads (no layout is extracted yet), in the
-whole `signoff run signoff/heacal.toml` that `.ci/run` made on a clean clone of commit 00d86b6 (21 December
-2026). Worst is the worst over the corners the row names, and over every mismatch sample where it has them.
-That run took 13 minutes on 8 cores and 59 CPU minutes in all; one `dc` corner takes about 6 CPU minutes.
+Every figure below comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean
+clone of commit bd680cd (21 December 2026), with an empty HOME. The comparator core (Comp1, Comp2, S1 and
+S2) is simulated from its extracted layout. The DAC arrays, the calibration DACs and the bootstrapped
+switches are schematics with estimated wire loads, so every row that runs the whole converter mixes the
+two. Worst is the worst over the corners that the row names, and over every mismatch sample where it has
+them. That run took 14 minutes 43 s on 8 cores and 81 CPU minutes in all.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | dc_error_typical: code error of eight DC inputs after calibration, tt | at most 1.5 LSB | 0.28 LSB | tt | met |
-| dc_error: the same at every corner | at most 1.5 LSB | 0.88 LSB | slow | met |
-| residual: MSB and MSB-1 residual codes against the capacitors, 10 mismatch runs | at most 0.5 LSB | 0.056 LSB | slow, sample 7 | met |
-| comp2_offset: Comp2 offset after cancellation, 30 mismatch runs | within +/-1 mV, mean and 3 sigma | -0.51 mV | slow | met on the schematic; the specification asks for the extracted layout |
-| comp1_delay: Comp1 decision time for 1 mV | at most 15 ns | 9.5 ns | slow | met on the schematic; the specification asks for the extracted layout |
-| comp1_noise: Comp1 input noise, an estimate from .noise | at most 0.6 mV rms | 0.33 mV | fast | met |
-| supply_current: vdd, vref and vcm at 500 kS/s, Comp2 off | at most 8 uA | 1.43 uA | tt | met |
+| dc_error: the same at every corner | at most 1.5 LSB | 0.28 LSB | tt and fast (slow 0.08) | met |
+| residual: MSB and MSB-1 residual codes against the capacitors, 10 mismatch runs | at most 0.5 LSB | 0.041 LSB | slow, sample 8 | met |
+| comp2_offset: Comp2 offset after cancellation, 30 mismatch runs, extracted | within +/-1 mV, mean and 3 sigma | -0.72 mV | slow | met |
+| comp1_delay: Comp1 decision time for 1 mV, extracted | at most 15 ns | 11.63 ns | slow | met |
+| comp1_noise: Comp1 input noise, an estimate from .noise, extracted | at most 0.6 mV rms | 0.325 mV | fast | met |
+| supply_current: vdd, vref and vcm at 500 kS/s after calibration, Comp2 off | at most 8 uA | 1.64 uA | tt | met |
 | sndr: SNDR after calibration (model) | at least 56 dB | | | pending: the model is not built yet |
 | model_agreement: model against transistors on the eight inputs | at most 0.5 LSB | | | pending: the model is not built yet |
 | sfdr (stretch, model) | at least 72 dB | | | not measured: the model is not built yet |
-| cal_low_supply (stretch): dc at 1.3 V | at most 1.5 LSB | 0.84 LSB | slow at 1.3 V | met |
+| cal_low_supply (stretch): dc at 1.3 V | at most 1.5 LSB | 1.03 LSB | slow at 1.3 V | met |
 | logic_bench, logic_reset: the controller's bench around the model | no failure | | | pending: not built yet |
 | flow_*: the controller through the stock OpenROAD flow | no negative slack, no violation | | | pending: not built yet |
 
-The project adds rows of its own on the `dc` run, from the second review of the design:
+The project adds rows of its own, from the reviews of the design:
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | dc_calibrated: calibration done before the inputs | 1 | 1 | every corner | met |
 | dc_cal_saturated: searches that ended at 0 or 127 | 0 | 0 | every corner | met |
-| dc_residual_error: read-back residuals against the capacitors | at most 0.5 LSB | 0.063 LSB | tt | met |
+| dc_residual_error: read-back residuals against the capacitors | at most 0.5 LSB | 0.058 LSB | fast | met |
 | dc_over_range: +/-1.05 V give 1023 and 0 | 0 misses | 0 | every corner | met |
-| x_low, x_high: node X during conversions inside full scale | 0.06 V to 0.94 V | 0.18 V to 0.82 V | fast | met |
+| x_low, x_high: node X during conversions inside full scale | 0.06 V to 0.94 V | 0.183 V to 0.819 V | fast | met |
+| x_cal_low, x_cal_high: node X during the MSB and MSB-1 measurements | 0.06 V to 0.94 V | 0.302 V to 0.677 V | fast | met |
+| input_switch_stress: gate-to-channel voltage of the input switches | at most 1.8 V | 1.45 V | fast | met |
+| comp1_kickback: Comp1's net differential kickback onto the top plates | at most 0.16 mV | 0.00003 mV | fast | met |
+| vcm_switch_error: differential error that S1 and S2 leave after 2 us, extracted (`signoff/core.toml`) | within +/-2.1 LSB | 0.008 LSB | fast | met |
+
+`signoff/core.toml` ended in SIGNOFF PASS: DRC (the kit's KLayout deck and Magic's full rules) and LVS pass
+for all three cells, `comp1_delay` and `comp2_offset` hold on the extracted layout with the same figures
+as above, and both planted faults are caught. `signoff/heacal.toml` ended in SIGNOFF OPEN, with every
+failed item listed in `signoff/pending`.
+
+| Cell | Area |
+|---|---|
+| comp1 | 276 um2 (15.4 um x 17.95 um) |
+| comp2 | 6482 um2 (60.3 um x 107.5 um) |
+| vcm_switch | 56 um2 (6.32 um x 8.86 um) |
 
 Everything not yet met or not yet built is listed in `signoff/pending`, which `make test` prints.
 
@@ -166,3 +183,8 @@ The design review of the plan, with the test or run that covers each fault, is i
   fast near full scale in a scratch run that the design review describes, where the X reset switch leaks.
 - The co-simulation wrapper has one input vector and three output vectors of at most 32 bits, because
   ngspice's Icarus interface hangs on a wider port. The instance's node list is the same as for one vector.
+- Comp1's regeneration nodes drive one inverter each, and a NAND latch holds the decision. A NOR latch
+  on those nodes loaded them by its stored state, so the first decision of a frame remembered the last
+  decision of the previous one (about 0.75 mV at slow).
+- The `current` bench calibrates before it measures, so it takes about 3 CPU minutes, over the plan's
+  2 minutes for a short bench.
