@@ -129,7 +129,7 @@ In a scratch deck with only sources, bridges and 10 fF loads, run once when the 
 
     python3 -m pytest -q tests/test_rtl.py
 
-The testbench took about 70 s of CPU inside the `.ci/run` of commit 00d86b6. It surrounds the controller with a behavioural converter: each half's capacitors with chosen deviations, a top-plate parasitic giving k = 0.86, charge conservation from the instant hold falls, a calibration DAC of 1/8 LSB steps, an injection of S1 and S2 on each top plate, and comparator offsets of 0.6 mV (Comp1) and -0.9 mV (Comp2). Every output is compared with a reference sequence 2 ns after every clock edge and checked for X and Z. The testbench covers:
+The whole of pytest, this testbench included, took 47 s inside the `.ci/run` of commit bd680cd. It surrounds the controller with a behavioural converter: each half's capacitors with chosen deviations, a top-plate parasitic giving k = 0.86, charge conservation from the instant hold falls, a calibration DAC of 1/8 LSB steps, an injection of S1 and S2 on each top plate, and comparator offsets of 0.6 mV (Comp1) and -0.9 mV (Comp2). Every output is compared with a reference sequence 2 ns after every clock edge and checked for X and Z. The testbench covers:
 
 - The frame and measurement plans above, edge by edge, with the measurement order and the rails of each run.
 - Six DC inputs with ideal capacitors and calibration skipped, against the exact code.
