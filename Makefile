@@ -43,7 +43,7 @@ run: rtl layout
 # Runs outside CI, whose figures are recorded in doc/crossings.rst
 
 # dc at slow with a seed-1 set at the kit's older 2.8 %·um MIM matching
-stress: rtl
+stress: rtl layout
 	@mkdir -p build/stress
 	$(PYTHON) -m heacal.deviations --matching stress -o build/stress/deviations.spice
 	set -o pipefail; HEACAL_DEVIATIONS=build/stress/deviations.spice signoff sim signoff/heacal.toml dc --corner slow --at vdd=1.4 --out build/stress/signoff \
@@ -52,8 +52,8 @@ stress: rtl
 # Each block's shortest bench and dc at the crossings of the specification's ranges
 crossings: rtl layout
 	@mkdir -p build/crossings
-	set -o pipefail; signoff run benches/crossings.toml -v | tee build/crossings/run.txt; \
-	  cp build/signoff/crossings/spec/table.md build/crossings/table.md
+	set -o pipefail; signoff run benches/crossings.toml -v | tee build/crossings/run.txt; status=$$?; \
+	  cp build/signoff/crossings/spec/table.md build/crossings/table.md; exit $$status
 
 # dc at tt with 4 repeats of each residual measurement
 averaged: rtl layout

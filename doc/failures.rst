@@ -151,5 +151,8 @@ Benches
   apart. The benches print each MIM's capacitance by name in a ``foreach`` loop.
 - ``meas ... min`` and ``max`` print ``at=`` after the value, which the first reader refused. The reader
   accepts it.
+- Folding each DAC capacitor's switch and driver into ``cdac_bit`` renamed its devices, and the block
+  bench ``benches/blocks/cdac.sp`` still probed the old names, so its first crossing runs ended with
+  'no such device'. The bench now probes ``xbit8`` and ``xbit0``.
 - The first range of node X in ``dc`` began at time zero, before the controller had reset X, and read
   28 mV. The range now covers only the conversions inside full scale.

@@ -185,6 +185,7 @@ The design review of the plan, with the test or run that covers each fault, is i
   ngspice's Icarus interface hangs on a wider port. The instance's node list is the same as for one vector.
 - Comp1's regeneration nodes drive one inverter each, and a NAND latch holds the decision. A NOR latch
   on those nodes loaded them by its stored state, so the first decision of a frame remembered the last
-  decision of the previous one (about 0.75 mV at slow).
-- The `current` bench calibrates before it measures, so it takes about 3 CPU minutes, over the plan's
-  2 minutes for a short bench.
+  decision of the previous one (about 0.75 mV at slow, in a scratch bench of the schematic described in
+  `doc/failures.rst`).
+- The `current` bench calibrates before it measures, so it took 170 s in the run of commit bd680cd, over
+  the plan's 2 minutes for a short bench.
