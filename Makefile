@@ -4,14 +4,14 @@ PYTHON ?= python3
 SHELL := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/heacal_ctrl.vvp
-RTL := rtl/heacal_cosim.sv rtl/heacal_ctrl.sv
+RTL := rtl/heacal_cosim.sv rtl/heacal_ctrl.sv rtl/heacal_clock_gate.sv
 
 .PHONY: all deps rtl layout deviations run test pytest signoff stress crossings averaged clean
 
 all: rtl
 
 deps:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest cocotb==2.1.0
 
 rtl: $(VVP)
 

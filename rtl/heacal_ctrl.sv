@@ -355,10 +355,12 @@ module heacal_ctrl (
 
   // Outputs that change on both edges are a rising-edge register gated by a falling-edge
   // one, and each gate changes only while the other input is steady, so none can glitch.
-  assign trk       = trk_drv & trk_keep;
-  assign hold      = hold_rise & hold_keep;
-  assign comp1_clk = clk & comp1_gate;
-  assign comp2_clk = clk & comp2_gate;
+  assign trk  = trk_drv & trk_keep;
+  assign hold = hold_rise & hold_keep;
+
+  // Gate the comparator clocks through the clock-gate cell, so that the flow times the enables
+  heacal_clock_gate comp1_gating (.clk(clk), .enable(comp1_gate), .gated(comp1_clk));
+  heacal_clock_gate comp2_gating (.clk(clk), .enable(comp2_gate), .gated(comp2_clk));
 
   // Return drivers and codes to rest on the rising edge that raises xrst, because their
   // falling-edge registers are cleared only half a cycle later.

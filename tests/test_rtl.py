@@ -4,6 +4,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONTROLLER = "rtl/heacal_ctrl.sv"
+CLOCK_GATE = "rtl/heacal_clock_gate.sv"
 WRAPPER = "rtl/heacal_cosim.sv"
 TESTBENCH = "tests/rtl/tb_heacal_ctrl.sv"
 
@@ -28,7 +29,7 @@ def run_streamed(command, capsys):
 def test_testbench_passes(tmp_path, capsys):
     report(capsys, "\nbuilding the controller testbench")
     image = tmp_path / "tb_heacal_ctrl.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), TESTBENCH, CONTROLLER],
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), TESTBENCH, CONTROLLER, CLOCK_GATE],
                            cwd=ROOT, capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
 
@@ -42,7 +43,7 @@ def test_testbench_passes(tmp_path, capsys):
 def test_cosim_image_builds(tmp_path, capsys):
     report(capsys, "\nbuilding the co-simulation image")
     image = tmp_path / "heacal_ctrl.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), WRAPPER, CONTROLLER],
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), WRAPPER, CONTROLLER, CLOCK_GATE],
                            cwd=ROOT, capture_output=True, text=True)
     assert build.returncode == 0, build.stdout + build.stderr
     assert not build.stderr.strip(), build.stderr
@@ -59,7 +60,9 @@ def test_cosim_image_builds(tmp_path, capsys):
 
 def test_synthesis_leaves_no_latch(tmp_path, capsys):
     report(capsys, "\nsynthesizing heacal_ctrl with yosys")
-    result = subprocess.run(["yosys", "-p", f"read_slang {CONTROLLER}; synth -top heacal_ctrl"],
+    # Keep the clock gates as black boxes, because their latch is the one the flow maps to the kit's cell
+    script = f"read_slang --keep-hierarchy {CONTROLLER} {CLOCK_GATE}; blackbox heacal_clock_gate*; synth -top heacal_ctrl"
+    result = subprocess.run(["yosys", "-p", script],
                             cwd=ROOT, capture_output=True, text=True)
     (tmp_path / "yosys.log").write_text(result.stdout + result.stderr)
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr

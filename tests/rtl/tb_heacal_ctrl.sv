@@ -226,6 +226,20 @@ module tb_heacal_ctrl;
 
   always @(negedge rst_n) reset_reference();
 
+  // Hold the comparator clocks' state over a reset asserted while clk is high, because the
+  // clock gates keep their latched enable until clk falls
+  logic held_comp1 = 1'b0, held_comp2 = 1'b0;
+
+  always @(negedge rst_n) begin
+    held_comp1 = clk && comp1_clk;
+    held_comp2 = clk && comp2_clk;
+  end
+
+  always @(negedge clk) begin
+    held_comp1 = 1'b0;
+    held_comp2 = 1'b0;
+  end
+
   // Store one search result, with the error term rounded in real arithmetic
   task automatic finish_measurement();
     int h, index, r, above;
@@ -392,8 +406,8 @@ module tb_heacal_ctrl;
     e_trk_drv = 0;
     e_hold = 1;
     e_xrst = 1;
-    e_comp1_clk = 0;
-    e_comp2_clk = 0;
+    e_comp1_clk = held_comp1;
+    e_comp2_clk = held_comp2;
     e_ooc = 0;
     e_en = 0;
     e_p_up = '0;
