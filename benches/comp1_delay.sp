@@ -3,6 +3,7 @@
 .options method=gear reltol=1e-4
 .param half={vdd/2}
 .param vplate={vcm}
+.param input=1m
 
 * supply
 vsupply vdd 0 {vdd}
@@ -12,22 +13,22 @@ vclk clk_src 0 pulse(0 {vdd} 10n 1n 1n 61.5n 125n)
 rclk1 clk_src clk1 1k
 rclk2 clk_src clk2 1k
 
-* top plates at vcm +/- 0.5 mV through 1 Gohm, 37 unit MIMs each
-vplus1 src_p1 0 {vplate+0.5m}
-vminus1 src_n1 0 {vplate-0.5m}
+* top plates at vcm +/- half the input through 1 Gohm, 37 unit MIMs each
+vplus1 src_p1 0 {vplate+input/2}
+vminus1 src_n1 0 {vplate-input/2}
 rp1 src_p1 inp1 1g
 rn1 src_n1 inn1 1g
 xcp1 inp1 0 sky130_fd_pr__cap_mim_m3_1 w=12.93 l=12.93
 xcn1 inn1 0 sky130_fd_pr__cap_mim_m3_1 w=12.93 l=12.93
 
-vplus2 src_p2 0 {vplate-0.5m}
-vminus2 src_n2 0 {vplate+0.5m}
+vplus2 src_p2 0 {vplate-input/2}
+vminus2 src_n2 0 {vplate+input/2}
 rp2 src_p2 inp2 1g
 rn2 src_n2 inn2 1g
 xcp2 inp2 0 sky130_fd_pr__cap_mim_m3_1 w=12.93 l=12.93
 xcn2 inn2 0 sky130_fd_pr__cap_mim_m3_1 w=12.93 l=12.93
 
-* comparators, +1 mV and -1 mV
+* comparators, plus and minus the input
 x1 inp1 inn1 clk1 outp1 outn1 vdd 0 comp1
 x2 inp2 inn2 clk2 outp2 outn2 vdd 0 comp1
 

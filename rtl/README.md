@@ -1,6 +1,6 @@
 # Heacal controller
 
-`heacal_ctrl` runs the converter from one 8 MHz clock. After reset it measures the four largest capacitors of each half of the main DAC, stores their error terms, and then converts back to back, 16 cycles a conversion, cancelling those errors through the calibration DAC of each half. `heacal_cosim` packs its ports for ngspice's `d_cosim`. Both modules are synthesisable SystemVerilog with `timescale 1ns/1ps`.
+`heacal_ctrl` runs the converter from one 8 MHz clock. After reset it measures the four largest capacitors of each half of the main DAC, stores their error terms, and then converts back to back, 16 cycles a conversion, cancelling those errors through the calibration DAC of each half. `heacal_cosim` packs its ports for ngspice's `d_cosim`, and `heacal_clock_gate` gates the comparator clocks. All three modules are synthesisable SystemVerilog with `timescale 1ns/1ps`.
 
 ## Ports
 
@@ -17,7 +17,7 @@
 | trk_drv | out | Main DAC drivers held off (high while tracking) |
 | hold | out | S1 and S2 closed |
 | xrst | out | Node X of both halves and the calibration DAC attenuation nodes held at vcm |
-| comp1_clk, comp2_clk | out | Comparator clocks, high to evaluate. Each is clk gated by a register that changes on the falling edge, so it carries whole clock pulses only. |
+| comp1_clk, comp2_clk | out | Comparator clocks, high to evaluate. Each is clk through a latch-based clock gate (`heacal_clock_gate`, which the flow maps to the kit's `sky130_fd_sc_hd__dlclkp`) whose enable changes on the falling edge, so it carries whole clock pulses only. A reset asserted while clk is high leaves them high until clk falls. |
 | comp2_ooc, comp2_en | out | Comp2 output offset storage, Comp2 powered |
 | p_up, p_dn, n_up, n_dn [9:0] | out | Main DAC drivers. Index i = 0 to 8 is the capacitor of weight 2^i LSB and index 9 the termination. up drives vref, dn ground, neither vcm. up and dn of one index are never high together. |
 | cal_p, cal_n [6:0] | out | Calibration DAC codes, offset binary around 64. One code step raises that half's top plate by 1/8 LSB. |
