@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/heacal_ctrl.vvp
 RTL := rtl/heacal_cosim.sv rtl/heacal_ctrl.sv rtl/heacal_clock_gate.sv
 
-.PHONY: all deps rtl layout deviations run test pytest signoff stress crossings averaged clean
+.PHONY: all deps rtl layout deviations run test pytest signoff stress crossings averaged decision plots logic clean
 
 all: rtl
 
@@ -59,6 +59,26 @@ crossings: rtl layout
 averaged: rtl layout
 	@mkdir -p build/averaged
 	set -o pipefail; HEACAL_REPEATS=4 signoff sim signoff/heacal.toml dc --corner tt --at vdd=1.5 --out build/averaged/signoff | tee build/averaged/dc_tt.txt
+
+# Comp1's decision time over its input at each corner, from the comp1_delay deck
+DECISION_INPUTS := 0.05m,0.1m,0.2m,0.5m,1m,2m,5m,10m,20m,50m,100m
+
+decision: layout
+	@mkdir -p build/records
+	@# An input below Comp1's own offset gives no decision time, which is recorded, not fatal
+	for corner in tt slow fast; do \
+	  signoff sim signoff/heacal.toml comp1_delay --corner $$corner --at input=$(DECISION_INPUTS) --out build/records/decision_$$corner \
+	    > build/records/decision_$$corner.txt || echo "comp1_delay at $$corner: some inputs gave no decision time"; \
+	done
+
+# The controller's cocotb bench and reset test, outside signoff
+logic: deps
+	$(PYTHON) benches/logic.py
+
+# The controller through the kit's stock OpenROAD flow, in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) flow/flow.py
 
 pytest: rtl
 	$(PYTHON) -m pytest -q tests
