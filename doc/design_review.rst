@@ -191,5 +191,7 @@ about each are below.
      - ``comp1_clk`` and ``comp2_clk`` are the clock ANDed with a falling-edge enable, glitch-free only
        while the skew at the gate is below the enable flop's clock-to-output delay.
      - minor
-     - The kit's clock-gate cell, timed by the flow.
-     - The controller's flow (hold slack rows ``flow_hold_slow`` and ``flow_hold_fast``), not built yet
+     - ``heacal_clock_gate``, a latch-based gate that the flow replaces by the kit's
+       ``sky130_fd_sc_hd__dlclkp_1``, so the enable's setup and hold against clk are timed.
+     - The ``flow`` bench: the gates' enable paths are among its setup and hold checks (rows ``flow_setup_*``
+       and ``flow_hold_*``), and the controller testbench checks the gated clocks over reset
