@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP := build/heacal_ctrl.vvp
 RTL := rtl/heacal_cosim.sv rtl/heacal_ctrl.sv rtl/heacal_clock_gate.sv
 
-.PHONY: all deps rtl layout deviations run test pytest signoff stress crossings averaged decision plots logic clean
+.PHONY: all deps rtl layout deviations run test pytest signoff stress crossings averaged decision plots logic linearity supply yield clean
 
 all: rtl
 
@@ -70,6 +70,33 @@ decision: layout
 	  signoff sim signoff/heacal.toml comp1_delay --corner $$corner --at input=$(DECISION_INPUTS) --out build/records/decision_$$corner \
 	    > build/records/decision_$$corner.txt || echo "comp1_delay at $$corner: some inputs gave no decision time"; \
 	done
+
+# Records of the model, written into build/records and entered in doc/records.rst
+MODEL := signoff sim signoff/heacal.toml model
+SUPPLY_VDD := 1.3,1.4,1.5,1.6
+
+# Code error over every code of the calibrated model at tt, parameters from the block simulations
+linearity: layout
+	@mkdir -p build/records
+	set -o pipefail; HEACAL_LINEARITY=build/records/linearity.csv $(MODEL) -j 1 --corner tt --at vdd=1.5 \
+	  --out build/records/linearity | tee build/records/linearity.txt
+
+# SNDR of the model from 1.3 V to 1.6 V at each corner, two runs at a time
+supply: layout
+	@mkdir -p build/records
+	$(MODEL) -j 2 --corner tt,slow,fast --at vdd=$(SUPPLY_VDD) --out build/records/supply | tee build/records/supply.txt
+	$(PYTHON) -m heacal.records supply build/records/supply.csv build/records/supply
+
+# Yield of sndr and of the eight-input code error over 200 seeds at both matching statements (model),
+# slow at 1.4 V and tt, one run each at the same time
+yield: layout
+	@mkdir -p build/records
+	HEACAL_YIELD=build/records/yield_slow.csv $(MODEL) -j 1 --corner slow --at vdd=1.4 --out build/records/yield_slow \
+	  > build/records/yield_slow.txt & \
+	HEACAL_YIELD=build/records/yield_tt.csv $(MODEL) -j 1 --corner tt --at vdd=1.5 --out build/records/yield_tt \
+	  > build/records/yield_tt.txt; \
+	wait $$!
+	$(PYTHON) -m heacal.records merge build/records/yield.csv build/records/yield_slow.csv build/records/yield_tt.csv
 
 # The controller's cocotb bench and reset test, outside signoff
 logic: deps

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from heacal import capacitors, deviations, linearity  # noqa: E402
+from heacal import capacitors, deviations, linearity, model  # noqa: E402
 from heacal.waveforms import read_capacitances, read_raw, rising_edges, sample  # noqa: E402
 
 CLOCK_NS = 125.0
@@ -175,6 +175,24 @@ def word(bit_values):
     return int("".join(str(b) for b in bit_values), 2)
 
 
+def model_fine_errors(env, table_caps, attenuation, inputs_lsb, repeats):
+    """The model on this run's capacitances, noise off, with its top plates fitted to the run's k.
+
+    The comparator offsets are the model bench's typical figures, typed in, because this bench runs no
+    block simulation. They matter only through the rounding of the residual searches.
+    """
+    parameters = model.Parameters.nominal().replace(
+        corner="dc", vref=float(env["SIGNOFF_VREF"]), vcm=float(env["SIGNOFF_VCM"]))
+    halves = model.halves_from_table(parameters, table_caps)
+    model.fit_top_parasitic(parameters, halves, attenuation)
+    front = model.Converter(parameters, halves=halves)
+    controller = model.Controller(cal_avg=REPEATS.index(repeats)).calibrate(front)
+    x = np.asarray(inputs_lsb)
+    codes = controller.convert(front, parameters.vcm + x * LSB_V / 2, parameters.vcm - x * LSB_V / 2)
+    fine = linearity.fine_codes(codes, codes % 2, controller.residue / (front.attenuation() * LSB_V))
+    return codes, linearity.code_errors(x, fine), controller
+
+
 def main():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -229,10 +247,15 @@ def main():
     fine = linearity.fine_codes(code_array, code_array % 2, np.array(residues[:carry]) / (attenuation * LSB_V))
     fine_errors = linearity.code_errors(x, fine)
 
+    table_caps = read_capacitances((folder / "capacitors.txt").read_text())
+    print("running the model on the capacitances of this run, noise off", flush=True)
+    model_codes, model_errors, model_controller = model_fine_errors(env, table_caps, attenuation, x, repeats)
+
     print(f"attenuation k is {attenuation:.4f}")
     for k in range(carry):
         print(f"input {inputs[k] * LSB_V:+.5f} V: code {codes[k]}, error {errors[k]:+.3f} LSB, "
-              f"fine error {fine_errors[k]:+.3f} LSB")
+              f"fine error {fine_errors[k]:+.3f} LSB, model code {model_codes[k]}, "
+              f"model fine error {model_errors[k]:+.3f} LSB")
     over = 0
     for k, want in enumerate(OVER_CODES):
         got = codes[carry + k]
@@ -246,12 +269,12 @@ def main():
         words.append(raw - 1024 if raw >= 512 else raw)
     status = bits(table, ["cal_done", "cal_sat"], readback, vdd)
 
-    table_caps = read_capacitances((folder / "capacitors.txt").read_text())
     residual_misses = []
     for entry, (index, half, code, measured, true) in enumerate(capacitors.residual_misses(table_caps, words[:8])):
         residual_misses.append(measured - true)
         print(f"residual {half.upper()}{index}: code {code} half-steps, {measured:+.3f} LSB, "
-              f"capacitors {true:+.3f} LSB, error term {words[entry + 8] / 4:+.2f} steps")
+              f"capacitors {true:+.3f} LSB, error term {words[entry + 8] / 4:+.2f} steps, "
+              f"model code {model_controller.difference[entry]} half-steps")
 
     # Each half's MSB residual with the planted excess, from the capacitors of this run
     totals = {half: capacitors.residuals(weights)[8] for half, (weights, _) in capacitors.converter(table_caps).items()}
@@ -264,6 +287,8 @@ def main():
 
     print(f"error_lsb = {np.max(np.abs(errors)):.4f}")
     print(f"fine_error_lsb = {np.max(np.abs(fine_errors)):.4f}")
+    print(f"model_fine_error_lsb = {np.max(np.abs(model_errors)):.4f}")
+    print(f"agreement_lsb = {np.max(np.abs(fine_errors - model_errors)):.4f}")
     print(f"over_range_misses = {over}")
     print(f"cal_done = {status[0]}")
     print(f"cal_sat = {status[1]}")
