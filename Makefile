@@ -98,6 +98,12 @@ yield: layout
 	wait $$!
 	$(PYTHON) -m heacal.records merge build/records/yield.csv build/records/yield_slow.csv build/records/yield_tt.csv
 
+# Datasheet plots from the records of make supply, make linearity and make decision, and the core's layout
+plots: layout
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check matplotlib
+	$(PYTHON) doc/plots.py
+	$(PYTHON_EXE) doc/layout_image.py
+
 # The controller's cocotb bench and reset test, outside signoff
 logic: deps
 	$(PYTHON) benches/logic.py

@@ -141,6 +141,11 @@ Controller
   32 units carry a gain error that calibration does not remove. The testbench sets now sum to zero in each
   half; the planted MSB residual of ``dc`` does not, and its effect (about 0.25 LSB) stays in that bench.
 
+- With the comparator clocks behind the latch-based clock gate, a reset asserted while clk is high left
+  ``comp1_clk`` or ``comp2_clk`` high until clk fell, and the testbench, which expected them low at once,
+  counted two failures. The kit's ``dlclkp`` cell behaves the same, and the comparator only holds its
+  decision for that half cycle, so the testbench now expects the gated clocks to stay high until clk falls.
+
 Benches
 -------
 
@@ -156,3 +161,35 @@ Benches
   'no such device'. The bench now probes ``xbit8`` and ``xbit0``.
 - The first range of node X in ``dc`` began at time zero, before the controller had reset X, and read
   28 mV. The range now covers only the conversions inside full scale.
+- Comp2's DC operating point, schematic and extracted, needed gmin stepping at tt and slow in the model's
+  ``.noise`` deck. The deck now powers Comp2 up from zero in a transient and passes every labelled node to
+  ``.noise`` as a nodeset, and the operating point converges directly.
+- The model's tracking deck needed gmin stepping at fast and 1.5 V, which failed the first ``make supply``
+  run. The tracking and array decks now power up from zero with ``uic``.
+- With zero comparator offsets, the model's residual codes always rounded to odd numbers, which moved the
+  mid-scale comparison of ``dc`` by about 0.1 LSB. The model part of ``dc`` uses the comparator offsets of
+  the typical corner.
+- A ``meas`` inside ``.control`` does not accept ``v(a,b)``. The model's decks take the difference into a
+  ``let`` vector first.
+- cocotb 2.1 refuses a write in its read-only phase, and the event of the last result fires there, so the
+  first read-back of the logic bench crashed. The bench waits 1 ns before it sets ``cal_sel`` and reads
+  ``cal_word`` after a timer.
+- Reset points with ``cal_en`` low could fall inside the window that the reset test checks, and the log then
+  gave wrong assertion times. Those points now lie after the window, and the log gives times from release.
+- Comp1 without its integration MIMs, the first candidate for the circuit fault of the model, raised Comp1's
+  noise at fast from 0.325 mV to 0.50 mV, and the model's SNDR stayed at 57.42 dB, above the limit. The
+  planted fault is a bridge of two units instead of three, which drops the SNDR to about 42 dB.
+- The ``comp1_delay`` deck gave no decision time for one sign of a 0.05 mV input at every corner
+  (``make decision``), because Comp1's systematic trip point lies 0.05 mV to 0.09 mV from zero (the model
+  bench's ``comp1_offset`` deck). From 0.1 mV up both signs decide, in at most 14.6 ns at slow. The offset
+  shows only as converter offset.
+
+Flow
+----
+
+- Slang stopped with 'expected a declaration name' at the clock-gate instance named ``cell``, which is a
+  SystemVerilog keyword. The instance is ``latch_gate``.
+- In the flow's timing script, ``"gate_{$name}_slack"`` printed the name literally, because braces inside a
+  quoted Tcl string do not delimit a variable. It is ``${name}``.
+- The first area pattern looked for ``u^2``, but this version of the flow prints ``um^2``. The script failed
+  as it must when a figure can't be read, and the pattern now takes both.
