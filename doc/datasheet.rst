@@ -183,7 +183,7 @@ Performance
 -----------
 
 Every figure in this section comes from the whole ``signoff run`` of both configurations that ``.ci/run``
-made on a clean clone of the commit that added this datasheet, on 22 December 2026, except where a record is named. The source column says where
+made on a clean clone of commit 4c00935, on 22 December 2026, except where a record is named. The source column says where
 each figure comes from. Extracted means the comparator core simulated from its extracted layout, schematic
 means that the DACs, the calibration DACs and the bootstrapped switches are schematics with estimated wire
 loads (with the extracted core where the bench holds it), and model means ``heacal/model.py`` with its
@@ -389,8 +389,9 @@ Linearity
 ---------
 
 The code error over every code comes from the model at tt (``make linearity``). The largest DNL is 0.27 LSB
-and the largest INL 0.25 LSB, and the converter is monotonic. The peaks every 64 codes are the carries of
-capacitor 4 and of the LSB sub-array behind the bridge, which calibration does not measure.
+and the largest INL 0.25 LSB, and the converter is monotonic. The peaks lie at the carries of capacitors 8
+to 6, every 64 codes, where the leftover of the planted residual and the rounding of the correction add
+up.
 
 .. image:: code_error.png
    :alt: DNL and INL of the calibrated model over every code at tt

@@ -61,7 +61,9 @@ Results at the corners
 ----------------------
 
 These figures come from the runs at the sign-off corners of ``make supply`` (below), on the working tree
-after commit f724664. All are from the model with parameters from the block simulations.
+after commit f724664, whose model files were then committed in bbd7200. All are from the model with
+parameters from the block simulations. The whole run of ``.ci/run`` on commit 4c00935 gave the same SNDR,
+SFDR and ``agreement_lsb`` at each corner.
 
 .. list-table::
    :header-rows: 1

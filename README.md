@@ -37,14 +37,17 @@ with its reason.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean
-clone of commit bd680cd (21 December 2026), with an empty HOME. The comparator core (Comp1, Comp2, S1 and
+clone of commit 4c00935 (22 December 2026), with an empty HOME. The comparator core (Comp1, Comp2, S1 and
 S2) is simulated from its extracted layout. The DAC arrays, the calibration DACs and the bootstrapped
 switches are schematics with estimated wire loads, so every row that runs the whole converter mixes the
-two. Worst is the worst over the corners that the row names, and over every mismatch sample where it has
-them. That run took 14 minutes 43 s on 8 cores and 81 CPU minutes in all.
+two. The model rows come from `heacal/model.py` with its parameters from block simulations at the same
+corner. Worst is the worst over the corners that the row names, and over every mismatch sample where it
+has them. That run took 16 minutes 23 s on 8 cores and 100 CPU minutes in all, and both configurations
+ended in SIGNOFF PASS.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
+| sndr: SNDR after calibration, 245 kHz at -0.5 dBFS (model) | at least 56 dB | 58.89 dB | fast (tt 59.77, slow 60.32) | met |
 | dc_error_typical: code error of eight DC inputs after calibration, tt | at most 1.5 LSB | 0.28 LSB | tt | met |
 | dc_error: the same at every corner | at most 1.5 LSB | 0.28 LSB | tt and fast (slow 0.08) | met |
 | residual: MSB and MSB-1 residual codes against the capacitors, 10 mismatch runs | at most 0.5 LSB | 0.041 LSB | slow, sample 8 | met |
@@ -52,12 +55,17 @@ them. That run took 14 minutes 43 s on 8 cores and 81 CPU minutes in all.
 | comp1_delay: Comp1 decision time for 1 mV, extracted | at most 15 ns | 11.63 ns | slow | met |
 | comp1_noise: Comp1 input noise, an estimate from .noise, extracted | at most 0.6 mV rms | 0.325 mV | fast | met |
 | supply_current: vdd, vref and vcm at 500 kS/s after calibration, Comp2 off | at most 8 uA | 1.64 uA | tt | met |
-| sndr: SNDR after calibration (model) | at least 56 dB | | | pending: the model is not built yet |
-| model_agreement: model against transistors on the eight inputs | at most 0.5 LSB | | | pending: the model is not built yet |
-| sfdr (stretch, model) | at least 72 dB | | | not measured: the model is not built yet |
+| model_agreement: model against transistors on the eight inputs | at most 0.5 LSB | 0.148 LSB | slow (tt 0.028, fast 0.129) | met |
+| sfdr (stretch, model) | at least 72 dB | 78.56 dB | fast (tt 79.05, slow 80.58) | met |
 | cal_low_supply (stretch): dc at 1.3 V | at most 1.5 LSB | 1.03 LSB | slow at 1.3 V | met |
-| logic_bench, logic_reset: the controller's bench around the model | no failure | | | pending: not built yet |
-| flow_*: the controller through the stock OpenROAD flow | no negative slack, no violation | | | pending: not built yet |
+| logic_bench: failed checks of the controller's cocotb bench | 0 | 0 of 790 | RTL in Icarus | met |
+| logic_reset: outputs unknown after reset | 0 | 0 | RTL in Icarus, 24 reset points | met |
+| flow_setup_slow, flow_hold_slow: ss_n40C_1v40, 5 % derate | at least 0 ns | 15.08 ns, 0.647 ns | routed, parasitics extracted | met |
+| flow_setup_fast, flow_hold_fast: ff_n40C_1v65, 5 % derate | at least 0 ns | 19.71 ns, 0.210 ns | routed, parasitics extracted | met |
+| flow_route: violations left by the router | 0 | 0 | | met |
+
+The model's SNDR is 47.2 to 48.0 dB without calibration and 59.1 to 60.3 dB with 4 averaged repeats. The
+flow's slow slacks are the worse of ss_n40C_1v40 and ss_100C_1v40, timed one at a time.
 
 The project adds rows of its own, from the reviews of the design:
 
@@ -73,18 +81,27 @@ The project adds rows of its own, from the reviews of the design:
 | comp1_kickback: Comp1's net differential kickback onto the top plates | at most 0.16 mV | 0.00003 mV | fast | met |
 | vcm_switch_error: differential error that S1 and S2 leave after 2 us, extracted (`signoff/core.toml`) | within +/-2.1 LSB | 0.008 LSB | fast | met |
 
-`signoff/core.toml` ended in SIGNOFF PASS: DRC (the kit's KLayout deck and Magic's full rules) and LVS pass
-for all three cells, `comp1_delay` and `comp2_offset` hold on the extracted layout with the same figures
-as above, and both planted faults are caught. `signoff/heacal.toml` ended in SIGNOFF OPEN, with every
-failed item listed in `signoff/pending`.
+`signoff/core.toml` runs DRC (the kit's KLayout deck and Magic's full rules) and LVS on all three cells,
+`comp1_delay` and `comp2_offset` on the extracted layout, and its two planted faults. `signoff/heacal.toml`
+runs the converter's rows and its two planted faults (a bridge of two units, which takes the model's SNDR
+below 56 dB, and a flipped correction sign in the controller, which the cocotb bench catches). Both
+passed every check.
 
-| Cell | Area |
+| Part | Area |
 |---|---|
-| comp1 | 276 um2 (15.4 um x 17.95 um) |
-| comp2 | 6482 um2 (60.3 um x 107.5 um) |
-| vcm_switch | 56 um2 (6.32 um x 8.86 um) |
+| comp1 | 276 um2 (15.4 um x 17.95 um), drawn |
+| comp2 | 6482 um2 (60.3 um x 107.5 um), drawn |
+| vcm_switch | 56 um2 (6.32 um x 8.86 um), drawn |
+| Main and calibration DACs, both halves | about 8,270 um2, estimated from the MIM count and pitch |
+| Controller | 21,732 um2 of standard cells (sky130hd, 48 % utilisation), from the flow |
 
-Everything not yet met or not yet built is listed in `signoff/pending`, which `make test` prints.
+The analog blocks draw 1.64 uA at tt after calibration. The flow reports 232 uW for the controller with
+ss_n40C_1v40 and 353 uW with ff_n40C_1v65 at 8 MHz, at its default switching activity. The datasheet,
+`doc/datasheet.rst`, gives every row at every corner.
+
+`signoff/pending` lists one item, `bootsw_gate_stress`. The bootstrapped switch's edges put up to 74 mV
+more than vdd across a device for about 2 ns (1.574 V at tt, 1.671 V at fast). That is below the kit's
+1.8 V rating but above the plan's budget of vdd. `make test` prints the list.
 
 ## Pins
 
