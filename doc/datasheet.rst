@@ -433,8 +433,11 @@ capacitor 4 and the LSB sub-array, which calibration does not measure.
 Comp1
 -----
 
-Comp1's decision time falls by about 1.5 ns a decade of input at slow (``make decision``). Below 0.1 mV the
-decision follows the comparator's own offset, which shows only as converter offset.
+Comp1's decision time at slow falls from 14.67 ns at 0.1 mV to 11.63 ns at 1 mV and 7.53 ns at 100 mV
+(``make decision``, run on the working tree that commit 0f0c508 then committed, extracted; its 1 mV
+figures equal those of the whole run). For one sign of a 0.05 mV input no decision time is found at any
+corner, because Comp1's systematic trip point lies 0.05 mV to 0.09 mV from zero. That offset shows only as
+converter offset.
 
 .. image:: comp1_decision.png
    :alt: Comp1 decision time over its differential input at tt, slow and fast
