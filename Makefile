@@ -15,14 +15,14 @@ deps:
 
 rtl: $(VVP)
 
-# Comparator core GDS, one Magic script a cell
-CORE := comp1 comp2 vcm_switch
+# Drawn cells' GDS and LEF, one Magic script a cell
+DRAWN := $(filter-out primitives,$(basename $(notdir $(wildcard layout/*.tcl))))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-GDS := $(foreach cell,$(CORE),build/layout/$(cell).gds)
+GDS := $(foreach cell,$(DRAWN),build/layout/$(cell).gds)
 
 layout: $(GDS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/primitives.tcl
 	@mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ || { echo "no GDS written for $*"; exit 1; }

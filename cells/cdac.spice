@@ -21,101 +21,96 @@ xcmd mid dnc cm vss sky130_fd_pr__nfet_01v8_lvt w={wcm} l=0.15 ad={0.29*wcm} as=
 .ends cdac_bit
 
 .subckt cdac top vref vcm vss vdd vg bus trk xrst up9 up8 up7 up6 up5 up4 up3 up2 up1 up0 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ d8_0=0 d8_1=0 d8_2=0 d8_3=0 d8_4=0 d8_5=0 d8_6=0 d8_7=0 d8_8=0 d8_9=0 d8_10=0 d8_11=0 d8_12=0
-+ d8_13=0 d8_14=0 d8_15=0 d7_0=0 d7_1=0 d7_2=0 d7_3=0 d7_4=0 d7_5=0 d7_6=0 d7_7=0 d6_0=0 d6_1=0
-+ d6_2=0 d6_3=0 d5_0=0 d5_1=0 d4_0=0 d3_0=0 d3_1=0 d3_2=0 d3_3=0 d3_4=0 d3_5=0 d3_6=0 d3_7=0 d2_0=0
-+ d2_1=0 d2_2=0 d2_3=0 d1_0=0 d1_1=0 d0_0=0 d9_0=0 db_0=0 db_1=0 db_2=0 dg_0=0 dg_1=0 dg_2=0 dg_3=0
-+ dg_4=0 dg_5=0 dg_6=0 dg_7=0 dg_8=0 dg_9=0 dg_10=0 dg_11=0 dg_12=0 dg_13=0 dg_14=0 dg_15=0 dg_16=0
-+ dg_17=0 dg_18=0 dg_19=0 dg_20=0 dg_21=0 dg_22=0 dg_23=0 dg_24=0 dg_25=0 dg_26=0 dg_27=0 dgt=0
++ x b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 
 * MSB sub-array on top
-xc8_0 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_0} l=2
-xc8_1 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_1} l=2
-xc8_2 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_2} l=2
-xc8_3 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_3} l=2
-xc8_4 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_4} l=2
-xc8_5 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_5} l=2
-xc8_6 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_6} l=2
-xc8_7 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_7} l=2
-xc8_8 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_8} l=2
-xc8_9 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_9} l=2
-xc8_10 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_10} l=2
-xc8_11 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_11} l=2
-xc8_12 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_12} l=2
-xc8_13 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_13} l=2
-xc8_14 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_14} l=2
-xc8_15 top b8 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d8_15} l=2
-xc7_0 top b7 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d7_0} l=2
-xc7_1 top b7 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d7_1} l=2
-xc7_2 top b7 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d7_2} l=2
-xc7_3 top b7 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d7_3} l=2
-xc7_4 top b7 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d7_4} l=2
-xc7_5 top b7 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d7_5} l=2
-xc7_6 top b7 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d7_6} l=2
-xc7_7 top b7 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d7_7} l=2
-xc6_0 top b6 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d6_0} l=2
-xc6_1 top b6 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d6_1} l=2
-xc6_2 top b6 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d6_2} l=2
-xc6_3 top b6 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d6_3} l=2
-xc5_0 top b5 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d5_0} l=2
-xc5_1 top b5 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d5_1} l=2
-xc4_0 top b4 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d4_0} l=2
+xc8_0 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_1 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_2 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_3 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_4 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_5 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_6 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_7 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_8 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_9 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_10 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_11 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_12 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_13 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_14 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc8_15 top b8 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc7_0 top b7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc7_1 top b7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc7_2 top b7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc7_3 top b7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc7_4 top b7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc7_5 top b7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc7_6 top b7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc7_7 top b7 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc6_0 top b6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc6_1 top b6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc6_2 top b6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc6_3 top b6 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc5_0 top b5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc5_1 top b5 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc4_0 top b4 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * LSB sub-array and termination on x
-xc3_0 x b3 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d3_0} l=2
-xc3_1 x b3 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d3_1} l=2
-xc3_2 x b3 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d3_2} l=2
-xc3_3 x b3 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d3_3} l=2
-xc3_4 x b3 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d3_4} l=2
-xc3_5 x b3 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d3_5} l=2
-xc3_6 x b3 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d3_6} l=2
-xc3_7 x b3 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d3_7} l=2
-xc2_0 x b2 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d2_0} l=2
-xc2_1 x b2 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d2_1} l=2
-xc2_2 x b2 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d2_2} l=2
-xc2_3 x b2 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d2_3} l=2
-xc1_0 x b1 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d1_0} l=2
-xc1_1 x b1 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d1_1} l=2
-xc0_0 x b0 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d0_0} l=2
-xc9_0 x b9 sky130_fd_pr__cap_mim_m3_1 w={2+2.15*d9_0} l=2
+xc3_0 x b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_1 x b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_2 x b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_3 x b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_4 x b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_5 x b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_6 x b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc3_7 x b3 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_0 x b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_1 x b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_2 x b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc2_3 x b2 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_0 x b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc1_1 x b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc0_0 x b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xc9_0 x b9 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * bridge
-xcb_0 top x sky130_fd_pr__cap_mim_m3_1 w={2+2.15*db_0} l=2
-xcb_1 top x sky130_fd_pr__cap_mim_m3_1 w={2+2.15*db_1} l=2
-xcb_2 top x sky130_fd_pr__cap_mim_m3_1 w={2+2.15*db_2} l=2
+xcb_0 top x sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb_1 top x sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb_2 top x sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * x to ground, 45 Cu at x in all with the LSB sub-array and the parasitic of x
-xcg_0 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_0} l=2
-xcg_1 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_1} l=2
-xcg_2 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_2} l=2
-xcg_3 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_3} l=2
-xcg_4 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_4} l=2
-xcg_5 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_5} l=2
-xcg_6 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_6} l=2
-xcg_7 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_7} l=2
-xcg_8 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_8} l=2
-xcg_9 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_9} l=2
-xcg_10 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_10} l=2
-xcg_11 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_11} l=2
-xcg_12 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_12} l=2
-xcg_13 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_13} l=2
-xcg_14 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_14} l=2
-xcg_15 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_15} l=2
-xcg_16 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_16} l=2
-xcg_17 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_17} l=2
-xcg_18 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_18} l=2
-xcg_19 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_19} l=2
-xcg_20 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_20} l=2
-xcg_21 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_21} l=2
-xcg_22 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_22} l=2
-xcg_23 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_23} l=2
-xcg_24 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_24} l=2
-xcg_25 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_25} l=2
-xcg_26 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_26} l=2
-xcg_27 x vss sky130_fd_pr__cap_mim_m3_1 w={2+2.15*dg_27} l=2
+xcg_0 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_1 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_2 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_3 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_4 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_5 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_6 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_7 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_8 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_9 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_10 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_11 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_12 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_13 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_14 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_15 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_16 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_17 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_18 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_19 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_20 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_21 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_22 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_23 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_24 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_25 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_26 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcg_27 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * The trim is one unit less the parasitic of x, taken as 4 fF of wiring (the bridge bottom plates
 * included) and about 0.45 fF of reset junction, with its length fitted for a weight of 1/16 at tt.
-xcgt x vss sky130_fd_pr__cap_mim_m3_1 w={1+1.15*dgt} l=1.96
+xcgt x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.96
 
 * control inverters
 xtrk_p trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
