@@ -31,9 +31,9 @@ $(VVP): $(RTL)
 	@mkdir -p build
 	iverilog -g2012 -o $@ $(RTL)
 
-# Regenerate the committed capacitor deviations (fixed seed)
+# Regenerate the committed capacitor deviations (fixed seed) and the capacitors that apply them
 deviations:
-	$(PYTHON) -m heacal.deviations -o netlist/deviations.spice
+	$(PYTHON) -m heacal.deviations -o netlist/deviations.spice --capacitors netlist/deviation_capacitors.spice
 
 # Calibrate and convert at the typical corner, then print the codes
 run: rtl layout

@@ -2,8 +2,6 @@
 """Heacal dc bench."""
 
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from heacal import capacitors, deviations, linearity, model  # noqa: E402
+from heacal import capacitors, deviations, linearity, model, runner  # noqa: E402
 from heacal.waveforms import read_capacitances, read_raw, rising_edges, sample  # noqa: E402
 
 CLOCK_NS = 125.0
@@ -38,14 +36,6 @@ LSB_V = 2.0 / 1024
 CARRY_INPUTS_LSB = (0.5, -0.5, 255.5, -255.5, 256.5, -256.5, 0.94 / LSB_V, -0.94 / LSB_V)
 OVER_INPUTS_LSB = (1.05 / LSB_V, -1.05 / LSB_V)
 OVER_CODES = (1023, 0)
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_VCM")
-    missing = [name for name in names if name not in os.environ]
-    if missing:
-        raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
 
 
 def pwl(points):
@@ -94,20 +84,17 @@ def deck(env, devices_path, inputs_lsb, stop_s, readback_s, repeats):
             level = new
         select_sources.append(f"vsel{bit} cal_sel{bit} 0 pwl({pwl(points[1:])})")
     saves = ["time", "v(xdut.top_p)", "v(xdut.top_n)", "v(xdut.comp1_clk)", "v(dvalid)", "v(cal_done)",
-             "v(cal_sat)", "v(xdut.xcdacp.x)", "v(xdut.xcdacn.x)"]
+             "v(cal_sat)", "v(xdut.x_p)", "v(xdut.x_n)"]
     saves += [f"v(dout{k})" for k in range(10)] + [f"v(cal_word{k})" for k in range(10)]
     # Gate against each channel terminal of the input switches
     pairs = []
     for half in "pn":
         pairs += [(f"xdut.vg_{half}", f"xdut.bus_{half}"), (f"xdut.vg_{half}", f"vin{half}")]
-        pairs += [(f"xdut.vg_{half}", f"xdut.xcdac{half}.b{k}") for k in range(10)]
+        pairs += [(f"xdut.vg_{half}", f"xdut.b{k}_{half}") for k in range(10)]
     stress_nodes = sorted({f"v({node})" for pair in pairs for node in pair})
     stress = [f"vecmax(abs(v({gate}) - v({channel})))" for gate, channel in pairs]
     return f"""* Heacal dc bench, written by benches/dc.py
-.include {env['SIGNOFF_HEADER']}
-.include {env['SIGNOFF_NETLIST']}
-.include {devices_path}
-.include {ROOT / 'netlist' / 'heacal.spice'}
+{runner.includes(env, devices_path, ROOT / 'netlist' / 'heacal.spice')}
 .model heacal_ctrl_model d_cosim simulation="ivlng" sim_args=["{ROOT / 'build' / 'heacal_ctrl.vvp'}"] delay=1n
 
 * supplies through their source impedance
@@ -147,21 +134,9 @@ write {env['SIGNOFF_DIR']}/dc.raw {' '.join(saves[1:])}
 let stress = 0
 {chr(10).join(f'let stress = max(stress, {s})' for s in stress)}
 print stress > {env['SIGNOFF_DIR']}/stress.txt
-{capacitors.print_commands(env['SIGNOFF_DIR'] + '/capacitors.txt')}.endc
+{capacitors.print_commands(runner.netlist_text(env), env['SIGNOFF_DIR'] + '/capacitors.txt')}.endc
 .end
 """
-
-
-def run(env, text):
-    folder = Path(env["SIGNOFF_DIR"])
-    (folder / "dc.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    print("running the converter on transistors", flush=True)
-    with open(folder / "dc.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    failed = re.compile(r"^\s*error|timestep too small|simulation interrupted", re.IGNORECASE | re.MULTILINE)
-    if result.returncode != 0 or failed.search((folder / "dc.log").read_text()):
-        raise RuntimeError(f"ngspice failed (exit {result.returncode}), see {folder / 'dc.log'}")
 
 
 def bits(table, names, at, vdd):
@@ -175,7 +150,7 @@ def word(bit_values):
     return int("".join(str(b) for b in bit_values), 2)
 
 
-def model_fine_errors(env, table_caps, attenuation, inputs_lsb, repeats):
+def model_fine_errors(env, table_caps, netlist, attenuation, inputs_lsb, repeats):
     """The model on this run's capacitances, noise off, with its top plates fitted to the run's k.
 
     The comparator offsets are the model bench's typical figures, typed in, because this bench runs no
@@ -183,7 +158,7 @@ def model_fine_errors(env, table_caps, attenuation, inputs_lsb, repeats):
     """
     parameters = model.Parameters.nominal().replace(
         corner="dc", vref=float(env["SIGNOFF_VREF"]), vcm=float(env["SIGNOFF_VCM"]))
-    halves = model.halves_from_table(parameters, table_caps)
+    halves = model.halves_from_table(parameters, table_caps, netlist)
     model.fit_top_parasitic(parameters, halves, attenuation)
     front = model.Converter(parameters, halves=halves)
     controller = model.Controller(cal_avg=REPEATS.index(repeats)).calibrate(front)
@@ -194,7 +169,7 @@ def model_fine_errors(env, table_caps, attenuation, inputs_lsb, repeats):
 
 
 def main():
-    env = environment()
+    env = runner.environment()
     folder = Path(env["SIGNOFF_DIR"])
     vdd = float(env["SIGNOFF_VDD"])
     image = ROOT / "build" / "heacal_ctrl.vvp"
@@ -215,7 +190,9 @@ def main():
     first = first_frame_s(repeats)
     readback = first + (len(inputs) + 0.25) * frame
     stop = readback + 17 * 50e-9
-    run(env, deck(env, devices_path, inputs, stop, readback, repeats))
+    print("running the converter on transistors", flush=True)
+    runner.simulate(env, "dc", deck(env, devices_path, inputs, stop, readback, repeats), stepping_fails=False,
+                    failed=runner.CONVERTER_FAILED)
 
     table = read_raw(folder / "dc.raw")
     time = table["time"]
@@ -248,8 +225,9 @@ def main():
     fine_errors = linearity.code_errors(x, fine)
 
     table_caps = read_capacitances((folder / "capacitors.txt").read_text())
+    netlist = runner.netlist_text(env)
     print("running the model on the capacitances of this run, noise off", flush=True)
-    model_codes, model_errors, model_controller = model_fine_errors(env, table_caps, attenuation, x, repeats)
+    model_codes, model_errors, model_controller = model_fine_errors(env, table_caps, netlist, attenuation, x, repeats)
 
     print(f"attenuation k is {attenuation:.4f}")
     for k in range(carry):
@@ -270,20 +248,20 @@ def main():
     status = bits(table, ["cal_done", "cal_sat"], readback, vdd)
 
     residual_misses = []
-    for entry, (index, half, code, measured, true) in enumerate(capacitors.residual_misses(table_caps, words[:8])):
+    for entry, (index, half, code, measured, true) in enumerate(capacitors.residual_misses(table_caps, netlist, words[:8])):
         residual_misses.append(measured - true)
         print(f"residual {half.upper()}{index}: code {code} half-steps, {measured:+.3f} LSB, "
               f"capacitors {true:+.3f} LSB, error term {words[entry + 8] / 4:+.2f} steps, "
               f"model code {model_controller.difference[entry]} half-steps")
 
     # Each half's MSB residual with the planted excess, from the capacitors of this run
-    totals = {half: capacitors.residuals(weights)[8] for half, (weights, _) in capacitors.converter(table_caps).items()}
+    totals = {half: capacitors.residuals(weights)[8] for half, (weights, _) in capacitors.converter(table_caps, netlist).items()}
 
     stress = float((folder / "stress.txt").read_text().split("=")[-1])
     # Node X over the conversions inside full scale
     inside = (time > first) & (time < valid[carry - 1])
-    x_low = min(table[f"v(xdut.xcdac{half}.x)"][inside].min() for half in "pn")
-    x_high = max(table[f"v(xdut.xcdac{half}.x)"][inside].max() for half in "pn")
+    x_low = min(table[f"v(xdut.x_{half})"][inside].min() for half in "pn")
+    x_high = max(table[f"v(xdut.x_{half})"][inside].max() for half in "pn")
 
     print(f"error_lsb = {np.max(np.abs(errors)):.4f}")
     print(f"fine_error_lsb = {np.max(np.abs(fine_errors)):.4f}")

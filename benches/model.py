@@ -4,7 +4,6 @@
 import csv
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from heacal import deviations, linearity, model, noise, spectrum  # noqa: E402
+from heacal import capacitors, deviations, linearity, model, noise, runner, spectrum  # noqa: E402
 from heacal.waveforms import read_capacitances, read_printed  # noqa: E402
 
 # The same planted MSB excess as the dc bench, so that both benches see one converter
@@ -38,37 +37,9 @@ COMP2_NOISE_START_HZ = 100e3
 # Eight inputs next to major carries, in LSB from mid-scale, as in the dc bench
 CARRY_INPUTS_LSB = (0.5, -0.5, 255.5, -255.5, 256.5, -256.5, 0.94 / model.LSB_V, -0.94 / model.LSB_V)
 
-FAILED = re.compile(r"^\s*error|timestep too small|simulation interrupted|failed", re.IGNORECASE | re.MULTILINE)
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VREF", "SIGNOFF_VCM",
-             "SIGNOFF_TEMP")
-    missing = [name for name in names if name not in os.environ]
-    if missing:
-        raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
-    return {name: os.environ[name] for name in names}
-
-
-def includes(env, *more):
-    lines = [f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    return "\n".join(lines + [f".include {path}" for path in more])
-
-
-def simulate(env, name, text):
-    """Run one deck in the bench folder and return its log; any error or stepped operating point fails."""
-    folder = Path(env["SIGNOFF_DIR"])
-    (folder / f"{name}.sp").write_text(text)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    print(f"simulating {name}", flush=True)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / f"{name}.log").read_text()
-    if result.returncode != 0 or FAILED.search(text):
-        raise RuntimeError(f"ngspice failed on {name} (exit {result.returncode}), see {folder / name}.log")
-    if noise.STEPPING.search(text):
-        raise RuntimeError(f"{name}: the operating point needed stepping, see {folder / name}.log")
-    return text
+environment = runner.environment
+includes = runner.includes
+simulate = runner.simulate
 
 
 def figure(printed, name, deck):
@@ -89,44 +60,11 @@ def top_level_load(name):
     return float(match.group(1)) * 1e-15
 
 
-def deviation_parameters(half):
-    return " ".join(f"d{name}={{dev_{half}_{name}}}" for name in deviations.unit_names())
-
-
-def subcircuit_capacitors(netlist, name):
-    """MIM instances and plain capacitors of one subcircuit of the simulated netlist."""
-    text = Path(netlist).read_text()
-    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
-    if not match:
-        raise RuntimeError(f"{netlist} has no subcircuit {name}")
-    mims, plain = [], []
-    for line in match.group(0).splitlines():
-        fields = line.split()
-        if len(fields) >= 4 and fields[0].lower().startswith("x") and fields[3] == "sky130_fd_pr__cap_mim_m3_1":
-            mims.append(fields[0].lower())
-        elif fields and fields[0].lower().startswith("c"):
-            plain.append(fields[0].lower())
-    if not mims:
-        raise RuntimeError(f"subcircuit {name} has no MIM capacitor")
-    return mims, plain
-
-
-def capacitance_prints(netlist, output):
-    """Print every capacitor of both DAC halves, as the netlist draws them, into output."""
-    lines = []
-    for cell, instance in (("cdac", "xcdac"), ("caldac", "xcal")):
-        mims, plain = subcircuit_capacitors(netlist, cell)
-        for half in "pn":
-            lines += [f"print @c.{instance}{half}.{mim}.c1[capacitance] >> {output}" for mim in mims]
-            lines += [f"print @c.{instance}{half}.{wire}[capacitance] >> {output}" for wire in plain]
-    return "\n".join(lines) + "\n"
-
-
 def array_deck(env, devices_path):
     """Both halves with their comparators and S1 and S2, the MSB step and a calibration DAC swing."""
     zeros9 = " ".join(["zero"] * 9)
     return f"""* Heacal model bench, top plates, written by benches/model.py
-{includes(env, devices_path)}
+{includes(env, devices_path, ROOT / 'netlist' / 'deviation_capacitors.spice')}
 .options method=gear reltol=1e-4
 
 * Power up from zero with the transient's initial conditions, because the operating point of
@@ -150,10 +88,12 @@ vhold hold 0 pwl(0 0 10n {{vdd}} 80n {{vdd}} 80.5n 0)
 vstep step 0 pwl(0 0 100n 0 100.5n {{vdd}})
 vcal cal 0 pwl(0 0 160n 0 160.5n {{vdd}})
 
-xcdacp top_p vref vcm 0 vdd vg bus_p zero xrst zero step {' '.join(['zero'] * 8)} {' '.join(['zero'] * 10)} cdac
-+ {deviation_parameters('p')}
-xcdacn top_n vref vcm 0 vdd vg bus_n zero xrst {' '.join(['zero'] * 10)} zero step {' '.join(['zero'] * 8)} cdac
-+ {deviation_parameters('n')}
+xcdacp top_p vref vcm 0 vdd vg bus_p zero xrst zero step {' '.join(['zero'] * 8)} {' '.join(['zero'] * 10)}
++ x_p {' '.join(f'b{k}_p' for k in range(9, -1, -1))} cdac
+xcdacn top_n vref vcm 0 vdd vg bus_n zero xrst {' '.join(['zero'] * 10)} zero step {' '.join(['zero'] * 8)}
++ x_n {' '.join(f'b{k}_n' for k in range(9, -1, -1))} cdac
+xdevp top_p x_p {' '.join(f'b{k}_p' for k in range(9, -1, -1))} 0 cdac_deviations_p
+xdevn top_n x_n {' '.join(f'b{k}_n' for k in range(9, -1, -1))} 0 cdac_deviations_n
 xcalp top_p vref vcm 0 vdd xrst vdd cal cal cal cal cal cal caldac
 xcaln top_n vref vcm 0 vdd xrst vdd {' '.join(['zero'] * 6)} caldac
 xhold top_p top_n vcm hold vdd 0 vcm_switch
@@ -181,7 +121,7 @@ let msb_step_v = abs(after - before)
 let caldac_swing_v = plate_high - plate_low
 echo msb_step_v = $&msb_step_v
 echo caldac_swing_v = $&caldac_swing_v
-{capacitance_prints(env['SIGNOFF_NETLIST'], 'capacitors.txt')}quit
+{capacitors.print_commands(runner.netlist_text(env), 'capacitors.txt', prefix='')}quit
 .endc
 .end
 """
@@ -212,7 +152,7 @@ vzero zero 0 0
 vtrk trk 0 pwl(0 0 50n 0 50.5n {{vdd}})
 
 xboot vin bus vg trk vdd 0 bootsw
-xcdac top vref vcm 0 vdd vg bus trk vdd {' '.join(['zero'] * 20)} cdac
+xcdac top vref vcm 0 vdd vg bus trk vdd {' '.join(['zero'] * 20)} x {' '.join(f'b{k}' for k in range(9, -1, -1))} cdac
 rtop top vcm 10
 
 * estimated wire loads of the top level
@@ -220,9 +160,9 @@ cw_bus bus 0 {top_level_load('cw_bus_p') * 1e15:g}f
 cw_vg vg 0 {top_level_load('cw_vg_p') * 1e15:g}f
 
 .control
-save source vin bus xcdac.b8
+save source vin bus b8
 tran 50p {start + RAMP_NS + 10}n uic
-let lag = v(source) - v(xcdac.b8)
+let lag = v(source) - v(b8)
 {levels}
 quit
 .endc
@@ -386,33 +326,36 @@ def block_parameters(env):
     table = read_capacitances(capacitors.read_text())
     measured_k = 2.0 * msb_step / vref
 
-    # Unit and trim capacitances at this corner, fitted over both halves
-    units, values, trims = [], [], []
-    for half in deviations.HALVES:
-        for group, count in deviations.GROUPS:
-            for k in range(count):
-                device = f"c.xcdac{half}.xc{group}_{k}.c1"
-                if device in table:
-                    units.append(devs[half][f"{group}_{k}"])
-                    values.append(table[device])
-        trims.append((devs[half][deviations.TRIM], table[f"c.xcdac{half}.xcgt.c1"]))
-    slope, unit = np.polyfit(units, values, 1)
-    trim_f = np.mean([value / (1.0 + slope / unit * d) for d, value in trims])
-    caldac_units = [value for device, value in table.items()
-                    if re.fullmatch(r"c\.xcal[pn]\.xc[0-6]_\d+\.c1", device)]
+    # Unit, trim and parasitics at this corner from the MIM units and the drawn netlist, deviations left out.
+    # The units are identical at a corner, so the deviation capacitors carry all of the mismatch and the
+    # unit slope is exactly one.
+    netlist = runner.netlist_text(env)
+    undeviated = {device: 0.0 if ".xdev" in device else value for device, value in table.items()}
+    networks = capacitors.networks(undeviated, netlist, prefix="")
+    counts = dict(deviations.GROUPS)
+    units, trims, x_parasitics, caldac_units, series, a_parasitics = [], [], [], [], [], []
+    for network in networks.values():
+        groups = network.groups
+        units += [groups[str(k)] / counts[str(k)] for k in range(10)]
+        units.append(groups["b"] / counts["b"])
+        at_x = sum(groups[name] for name in model.X_GROUPS) + groups["b"] + groups["g"]
+        x_parasitics.append(network.maxwell[capacitors.X, capacitors.X] - at_x)
+        caldac_units += [groups[f"c{bit}"] / 2 ** bit for bit in range(7)]
+        series.append(groups["s"])
+        at_a = sum(groups[f"c{bit}"] for bit in range(7)) + groups["s"]
+        a_parasitics.append(network.maxwell[capacitors.A, capacitors.A] - at_a)
+    unit = float(np.mean(units))
+    trims = [network.groups["g"] - counts["g"] * unit for network in networks.values()]
     base = model.Parameters.nominal().replace(
         corner=os.environ.get("SIGNOFF_CORNER", "unknown"), vref=vref, vcm=vcm,
-        temperature_c=float(env["SIGNOFF_TEMP"]), unit_f=unit, unit_slope=slope / unit, trim_f=trim_f,
-        trim_slope=slope / unit,
-        x_parasitic_f=np.mean([table[f"c.xcdac{h}.cw_x"] for h in "pn"]) + model.X_JUNCTION_F,
-        caldac_unit_f=float(np.mean(caldac_units)),
-        caldac_series_f=np.mean([table[f"c.xcal{h}.xcs.c1"] for h in "pn"]),
-        a_parasitic_f=np.mean([table[f"c.xcal{h}.cw_a"] for h in "pn"]) + model.A_JUNCTION_F)
+        temperature_c=float(env["SIGNOFF_TEMP"]), unit_f=unit, unit_slope=1.0, trim_f=float(np.mean(trims)),
+        trim_slope=1.0, x_parasitic_f=float(np.mean(x_parasitics)), caldac_unit_f=float(np.mean(caldac_units)),
+        caldac_series_f=float(np.mean(series)), a_parasitic_f=float(np.mean(a_parasitics)))
 
     # Top-plate parasitic that gives the simulated MSB step
-    halves = model.halves_from_table(base, table, prefix="")
+    halves = model.halves_from_table(base, table, netlist, prefix="")
     base = base.replace(top_parasitic_f=model.fit_top_parasitic(base, halves, measured_k))
-    front = model.Converter.from_capacitances(base, table, prefix="")
+    front = model.Converter.from_capacitances(base, table, netlist, prefix="")
     figures["attenuation_k"] = measured_k
     figures["caldac_step_lsb"] = caldac_swing / 63 / (measured_k * model.LSB_V)
     figures["caldac_step_model_lsb"] = front.step_lsb("p")
@@ -423,9 +366,8 @@ def block_parameters(env):
     taus = np.array([figure(printed, f"lag_{k}", "ramp") / slope_v_s for k in range(len(LAG_LEVELS_V))])
     if np.any(taus <= 0):
         raise RuntimeError("the ramp gives a tracking lag that is not positive")
-    bus = sum(table[f"c.xcdacp.xc{name}.c1"] for name in deviations.unit_names()
-              if name.split("_")[0] in model.TOP_GROUPS + model.X_GROUPS)
-    bus += table["c.xcdacp.cw_bus"] + top_level_load("cw_bus_p")
+    bus = sum(networks["p"].groups[name] for name in model.TOP_GROUPS + model.X_GROUPS)
+    bus += top_level_load("cw_bus_p")
     base = base.replace(track_input_v=LAG_LEVELS_V, track_tau_s=tuple(taus))
     for level, tau in zip(LAG_LEVELS_V, taus):
         figures[f"track_tau_{int(round(level * 10)):02d}_ns"] = tau * 1e9
@@ -553,7 +495,7 @@ def write_csv(path, header, rows):
 
 def record_linearity(parameters, devs, table, path):
     print("recording the code error over every code (model, calibrated, noise off)", flush=True)
-    halves = model.halves_from_table(parameters, table, prefix="")
+    halves = model.halves_from_table(parameters, table, runner.netlist_text(environment()), prefix="")
     codes, dnl, inl = transfer(parameters, devs, halves=halves)
     # The last code has no upper transition, so its DNL is left empty
     write_csv(path, ("code", "dnl_lsb", "inl_lsb"),
@@ -594,7 +536,7 @@ def main():
     print_parameters(parameters, figures)
 
     # Calibrate and convert the sine with the capacitances of the block simulation
-    halves = model.halves_from_table(parameters, table, prefix="")
+    halves = model.halves_from_table(parameters, table, runner.netlist_text(environment()), prefix="")
     print(f"converting {SAMPLES} samples of a coherent sine at {LEVEL_DBFS} dBFS", flush=True)
     codes, cycles, controller = sine_record(parameters, devs, 0, halves=halves)
     sndr, sfdr, dbfs = spectrum.measure(codes, cycles, model.CODES)

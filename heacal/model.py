@@ -1,10 +1,10 @@
 """Heacal converter model."""
 
 import dataclasses
-import re
 
 import numpy as np
 
+from heacal import capacitors
 from heacal import deviations as deviation_sets
 
 BOLTZMANN = 1.380649e-23
@@ -23,13 +23,8 @@ CALDAC_REST = 64
 # Floating nodes of one half, in matrix order
 TOP, X, A = 0, 1, 2
 
-# Device names of the DAC units under an instance path, as `print @DEVICE[capacitance]` gives them
-CDAC_UNIT = r"c\.{prefix}xcdac(?P<half>[pn])\.xc(?P<group>\w+?)(?:_\d+)?\.c1"
-CALDAC_UNIT = r"c\.{prefix}xcal(?P<half>[pn])\.xc(?P<group>\w+?)(?:_\d+)?\.c1"
-
-# Junctions of the reset switches at node X and node a, as estimated in their schematics
-X_JUNCTION_F = 0.45e-15
-A_JUNCTION_F = 0.2e-15
+X_JUNCTION_F = capacitors.X_JUNCTION_F
+A_JUNCTION_F = capacitors.A_JUNCTION_F
 
 
 @dataclasses.dataclass(frozen=True)
@@ -99,6 +94,9 @@ class Half:
     series: float
     a_ground: float
     top_ground: float
+    extra_maxwell: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros((3, 3)))
+    extra_coupling: np.ndarray = dataclasses.field(
+        default_factory=lambda: np.zeros((3, DRIVER_INDICES + CALDAC_BITS)))
 
     def matrices(self):
         """Maxwell matrix of the floating nodes top, X and a, and their coupling to the driven plates."""
@@ -115,7 +113,7 @@ class Half:
         for g in X_GROUPS:
             coupling[X, int(g)] = self.main[int(g)]
         coupling[A, DRIVER_INDICES:] = self.caldac
-        return maxwell, coupling
+        return maxwell + self.extra_maxwell, coupling + self.extra_coupling
 
 
 def halves_from_deviations(parameters, devs):
@@ -141,39 +139,23 @@ def halves_from_deviations(parameters, devs):
     return result
 
 
-def halves_from_table(parameters, table, prefix="xdut."):
-    """Both halves from a table of device capacitances, DAC instances xcdacp, xcaln and so on under prefix."""
-    main_unit = re.compile(CDAC_UNIT.format(prefix=re.escape(prefix)))
-    caldac_unit = re.compile(CALDAC_UNIT.format(prefix=re.escape(prefix)))
+def halves_from_table(parameters, table, netlist, prefix="xdut."):
+    """Both halves from a table of device capacitances and the netlist text that drew them.
+
+    The MIM units fill the groups, and every other capacitor (wiring, the deviation capacitors) enters
+    the matrices as it is drawn.
+    """
     result = {}
-    for half in deviation_sets.HALVES:
-        main = np.zeros(DRIVER_INDICES)
-        bridge = ground = series = 0.0
-        caldac = np.zeros(CALDAC_BITS)
-        for device, value in table.items():
-            match = main_unit.fullmatch(device)
-            if match and match.group("half") == half:
-                group = match.group("group")
-                if group == "b":
-                    bridge += value
-                elif group in ("g", "gt"):
-                    ground += value
-                else:
-                    main[int(group)] += value
-                continue
-            match = caldac_unit.fullmatch(device)
-            if match and match.group("half") == half:
-                group = match.group("group")
-                if group == "s":
-                    series += value
-                else:
-                    caldac[int(group)] += value
-        if not (np.all(main > 0) and np.all(caldac > 0) and bridge > 0 and ground > 0 and series > 0):
-            raise ValueError(f"half {half}: a capacitor group of the DACs is missing from the table")
-        x_wire = table[f"c.{prefix}xcdac{half}.cw_x"]
-        a_wire = table[f"c.{prefix}xcal{half}.cw_a"]
-        result[half] = Half(main, bridge, ground + x_wire + X_JUNCTION_F, caldac, series,
-                            a_wire + A_JUNCTION_F, parameters.top_parasitic_f)
+    for half, network in capacitors.networks(table, netlist, prefix).items():
+        groups = network.groups
+        main = np.array([groups[str(k)] for k in range(DRIVER_INDICES)])
+        caldac = np.array([groups[f"c{bit}"] for bit in range(CALDAC_BITS)])
+        values = Half(main, groups["b"], groups["g"], caldac, groups["s"], 0.0, 0.0)
+        maxwell, coupling = values.matrices()
+        values.extra_maxwell = network.maxwell - maxwell
+        values.extra_coupling = network.coupling - coupling
+        values.top_ground = parameters.top_parasitic_f
+        result[half] = values
     return result
 
 
@@ -219,8 +201,8 @@ class Converter:
         self.charges = {half: np.zeros(3) for half in self.halves}
 
     @classmethod
-    def from_capacitances(cls, parameters, table, noise=False, seed=1, prefix="xdut."):
-        return cls(parameters, noise=noise, seed=seed, halves=halves_from_table(parameters, table, prefix))
+    def from_capacitances(cls, parameters, table, netlist, noise=False, seed=1, prefix="xdut."):
+        return cls(parameters, noise=noise, seed=seed, halves=halves_from_table(parameters, table, netlist, prefix))
 
     def _voltages(self, half, floating=None, charges=None, plates=None):
         floating = self.floating if floating is None else floating

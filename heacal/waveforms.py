@@ -47,7 +47,8 @@ def read_capacitances(text):
         if not match:
             raise ValueError(f"line {number}: not a capacitance: {line!r}")
         device, value = match.group(1).lower(), float(match.group(2))
-        if not math.isfinite(value) or value <= 0:
+        # A deviation capacitor can be negative, so only a value that is not finite is refused here
+        if not math.isfinite(value):
             raise ValueError(f"line {number}: {device} has capacitance {value}")
         if device in values:
             raise ValueError(f"line {number}: {device} given twice")

@@ -1,5 +1,7 @@
 # Comp1 layout
 
+source [file join [file dirname [info script]] primitives.tcl]
+
 # Delete the previous GDS first, so that a script error leaves none behind for make to accept
 file delete -force comp1.gds
 
@@ -7,44 +9,6 @@ drc off
 units microns
 cellname rename (UNNAMED) comp1
 load comp1
-
-# Paint one rectangle
-proc comp1_paint {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Paint a straight wire along its centre line
-proc comp1_wire {layer width x1 y1 x2 y2} {
-    set h [expr {$width / 2.0}]
-    if {$y1 == $y2} {
-        comp1_paint $layer [expr {min($x1, $x2) - $h}] [expr {$y1 - $h}] [expr {max($x1, $x2) + $h}] [expr {$y1 + $h}]
-    } else {
-        comp1_paint $layer [expr {$x1 - $h}] [expr {min($y1, $y2) - $h}] [expr {$x1 + $h}] [expr {max($y1, $y2) + $h}]
-    }
-}
-
-# Paint a pad around a centre point
-proc comp1_pad {layer x y dx dy} {
-    comp1_paint $layer [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
-}
-
-# Drop vias with their landing pads
-proc comp1_via1 {x y} {
-    comp1_pad m1 $x $y 0.13 0.16
-    comp1_pad m2 $x $y 0.16 0.13
-    comp1_pad via1 $x $y 0.13 0.13
-}
-proc comp1_via2 {x y} {
-    comp1_pad m2 $x $y 0.185 0.14
-    comp1_pad m3 $x $y 0.25 0.25
-    comp1_pad via2 $x $y 0.14 0.14
-}
-proc comp1_via3 {x y} {
-    comp1_pad m3 $x $y 0.25 0.25
-    comp1_pad m4 $x $y 0.25 0.25
-    comp1_pad via3 $x $y 0.16 0.16
-}
 
 # Place a transistor by the centre of its diffusion, with gate contacts at top, bottom or both.
 # The margins are those of the kit's generator around the diffusion (guard 0), read from its output.
@@ -90,24 +54,19 @@ proc comp1_gate_y {device w cy side} {
 # Only the left and right sides carry metal1, so that metal1 wires can cross the top and bottom.
 proc comp1_ring {x1 y1 x2 y2 tap contact} {
     foreach y [list $y1 $y2] {
-        comp1_paint $tap [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
-        comp1_paint li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
-        comp1_paint $contact [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
+        paint_box $tap [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+        paint_box li [expr {$x1 - 0.085}] [expr {$y - 0.085}] [expr {$x2 + 0.085}] [expr {$y + 0.085}]
+        paint_box $contact [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]
     }
     foreach x [list $x1 $x2] {
-        comp1_paint $tap [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y2 + 0.085}]
-        comp1_paint li [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y2 + 0.085}]
-        comp1_paint $contact [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
-        comp1_paint mcon [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
-        comp1_paint m1 [expr {$x - 0.115}] [expr {$y1 + 0.2}] [expr {$x + 0.115}] [expr {$y2 - 0.2}]
+        paint_box $tap [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y2 + 0.085}]
+        paint_box li [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y2 + 0.085}]
+        paint_box $contact [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+        paint_box mcon [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]
+        paint_box m1 [expr {$x - 0.115}] [expr {$y1 + 0.2}] [expr {$x + 0.115}] [expr {$y2 - 0.2}]
     }
 }
 
-# Label a net on a small box of one layer
-proc comp1_label {name layer x y} {
-    box [expr {$x - 0.05}]um [expr {$y - 0.05}]um [expr {$x + 0.05}]um [expr {$y + 0.05}]um
-    label $name c $layer
-}
 
 # Row heights (diffusion centres)
 set y_pair 0.5
@@ -126,18 +85,18 @@ set x_lane_latch 6.6
 puts "comp1: drawing rings and devices"
 
 # Draw the wells and guard rings
-comp1_paint nwell -5.8 -4.65 5.8 2.85
+paint_box nwell -5.8 -4.65 5.8 2.85
 comp1_ring -$x_vdd -1.55 $x_vdd 2.55 nsd nsc
 comp1_ring -$x_vdd -4.35 $x_vdd -1.55 nsd nsc
 comp1_ring -$x_vss -8.25 $x_vss -5.8 psd psc
-comp1_paint nwell -5.8 -11.4 5.8 -8.65
+paint_box nwell -5.8 -11.4 5.8 -8.65
 comp1_ring -$x_vdd -11.1 $x_vdd -8.95 nsd nsc
 comp1_ring -$x_vss -13.9 $x_vss -11.9 psd psc
 
 # Join the ring sides into supply rails
 foreach side {-1 1} {
-    comp1_wire m1 0.23 [expr {$side * $x_vdd}] -10.9 [expr {$side * $x_vdd}] 3.11
-    comp1_wire m1 0.23 [expr {$side * $x_vss}] -13.5 [expr {$side * $x_vss}] 3.5
+    paint_wire m1 0.23 [expr {$side * $x_vdd}] -10.9 [expr {$side * $x_vdd}] 3.11
+    paint_wire m1 0.23 [expr {$side * $x_vss}] -13.5 [expr {$side * $x_vss}] 3.5
 }
 
 # Place the input pair, ABBA between dummies.
@@ -158,20 +117,20 @@ set y_pad_inp [comp1_gate_y pfet 2.0 $y_pair bottom]
 set y_pad_inn [comp1_gate_y pfet 2.0 $y_pair top]
 foreach {cx gate} $pair_x {
     set y_pad [expr {$gate eq "inp" ? $y_pad_inp : $y_pad_inn}]
-    comp1_paint m1 [expr {$cx - 0.475}] [expr {$y_pad - 0.115}] [expr {$cx + 0.475}] [expr {$y_pad + 0.115}]
+    paint_box m1 [expr {$cx - 0.475}] [expr {$y_pad - 0.115}] [expr {$cx + 0.475}] [expr {$y_pad + 0.115}]
     set y_bus [expr {$gate eq "inp" ? $y_inp : $y_inn}]
-    comp1_wire m1 0.26 $cx $y_pad $cx $y_bus
-    comp1_via1 $cx $y_bus
+    paint_wire m1 0.26 $cx $y_pad $cx $y_bus
+    paint_via1 $cx $y_bus v
 }
-comp1_wire m2 0.2 -6.3 $y_inp 2.805 $y_inp
-comp1_wire m2 0.2 -2.805 $y_inn 6.3 $y_inn
+paint_wire m2 0.2 -6.3 $y_inp 2.805 $y_inp
+paint_wire m2 0.2 -2.805 $y_inn 6.3 $y_inn
 
 # Shield both input buses on their outer sides with vdd.
 # Without the shields the inp bus coupled 0.04 fF more to xp than inn to xn did, which skewed the decision time.
 foreach y [list [expr {$y_inp - 0.45}] [expr {$y_inn + 0.45}]] {
-    comp1_wire m2 0.2 -6.4 $y 6.4 $y
-    comp1_via1 -$x_vdd $y
-    comp1_via1 $x_vdd $y
+    paint_wire m2 0.2 -6.4 $y 6.4 $y
+    paint_via1 -$x_vdd $y v
+    paint_via1 $x_vdd $y v
 }
 
 # Collect the pair drains and the tail on tracks over the row, tail in the middle
@@ -179,15 +138,15 @@ set y_tail $y_pair
 set y_xp [expr {$y_pair - 0.55}]
 set y_xn [expr {$y_pair + 0.55}]
 foreach {cx gate} $pair_x {
-    comp1_via1 [comp1_strip $cx 0.35 2 0] $y_tail
-    comp1_via1 [comp1_strip $cx 0.35 2 2] $y_tail
-    comp1_via1 $cx [expr {$gate eq "inp" ? $y_xp : $y_xn}]
+    paint_via1 [comp1_strip $cx 0.35 2 0] $y_tail v
+    paint_via1 [comp1_strip $cx 0.35 2 2] $y_tail v
+    paint_via1 $cx [expr {$gate eq "inp" ? $y_xp : $y_xn}] v
 }
-comp1_wire m2 0.2 -3.445 $y_tail 3.445 $y_tail
-comp1_wire m2 0.2 -$x_lane_node $y_xp 2.805 $y_xp
-comp1_wire m2 0.2 -2.805 $y_xn $x_lane_node $y_xn
+paint_wire m2 0.2 -3.445 $y_tail 3.445 $y_tail
+paint_wire m2 0.2 -$x_lane_node $y_xp 2.805 $y_xp
+paint_wire m2 0.2 -2.805 $y_xn $x_lane_node $y_xn
 foreach y [list [expr {$y_pair - 0.885}] [expr {$y_pair + 0.885}]] {
-    comp1_pad m1 0.0 $y 0.41 0.115
+    paint_pad m1 0.0 $y 0.41 0.115
 }
 
 # Tie the pair dummies to vdd at both ends
@@ -195,10 +154,10 @@ foreach side {-1 1} {
     set cx [expr {$side * 4.355}]
     set inner [expr {$cx - $side * 0.32}]
     foreach y [list $y_pad_inp $y_pad_inn] {
-        comp1_paint m1 [expr {min($side * $x_vdd, $cx)}] [expr {$y - 0.115}] [expr {max($side * $x_vdd, $cx)}] [expr {$y + 0.115}]
+        paint_box m1 [expr {min($side * $x_vdd, $cx)}] [expr {$y - 0.115}] [expr {max($side * $x_vdd, $cx)}] [expr {$y + 0.115}]
     }
     foreach y [list [expr {$y_pair - 0.885}] [expr {$y_pair + 0.885}]] {
-        comp1_paint m1 [expr {min($side * $x_vdd, $inner)}] [expr {$y - 0.115}] [expr {max($side * $x_vdd, $inner)}] [expr {$y + 0.115}]
+        paint_box m1 [expr {min($side * $x_vdd, $inner)}] [expr {$y - 0.115}] [expr {max($side * $x_vdd, $inner)}] [expr {$y + 0.115}]
     }
 }
 
@@ -210,12 +169,12 @@ comp1_fet xcross_dummy_r pfet_01v8_lvt 1.5 0.5 1 3.005 $y_cross bottom
 comp1_fet xtail pfet_01v8_lvt 0.42 0.35 1 -0.32 $y_cross bottom
 
 # Run the tail drain up to the pair and the tail source to the ring
-comp1_wire m1 0.23 0.0 $y_cross 0.0 [expr {$y_pair - 0.9}]
-comp1_wire li 0.17 -0.64 $y_cross -0.64 -1.55
+paint_wire m1 0.23 0.0 $y_cross 0.0 [expr {$y_pair - 0.9}]
+paint_wire li 0.17 -0.64 $y_cross -0.64 -1.55
 
 # Copy the tail source strip to the other side of the tail drain, so that latchp and latchn see the same shield.
 # Without it the decision times for +1 mV and -1 mV differed by 0.17 ns at slow.
-comp1_wire li 0.17 0.64 [expr {$y_cross - 0.21}] 0.64 -1.55
+paint_wire li 0.17 0.64 [expr {$y_cross - 0.21}] 0.64 -1.55
 
 # Take the regeneration sources and drains to the side lanes
 set y_cross_node [expr {$y_cross + 0.4}]
@@ -223,10 +182,10 @@ set y_cross_latch [expr {$y_cross - 0.5}]
 foreach side {-1 1} {
     set outer [expr {$side * 2.02}]
     set inner [expr {$side * 1.23}]
-    comp1_via1 $outer $y_cross_node
-    comp1_via1 $inner $y_cross_latch
-    comp1_wire m2 0.2 $outer $y_cross_node [expr {$side * $x_lane_node}] $y_cross_node
-    comp1_wire m2 0.2 $inner $y_cross_latch [expr {$side * $x_lane_latch}] $y_cross_latch
+    paint_via1 $outer $y_cross_node v
+    paint_via1 $inner $y_cross_latch v
+    paint_wire m2 0.2 $outer $y_cross_node [expr {$side * $x_lane_node}] $y_cross_node
+    paint_wire m2 0.2 $inner $y_cross_latch [expr {$side * $x_lane_latch}] $y_cross_latch
 }
 
 # Tie the regeneration dummies to vdd
@@ -234,24 +193,24 @@ set y_cross_pad [comp1_gate_y pfet 1.5 $y_cross bottom]
 foreach side {-1 1} {
     set cx [expr {$side * 3.005}]
     set inner [expr {$cx - $side * 0.395}]
-    comp1_paint m1 [expr {min($side * $x_vdd, $inner)}] [expr {$y_cross + 0.5}] [expr {max($side * $x_vdd, $inner)}] [expr {$y_cross + 0.73}]
-    comp1_paint m1 [expr {min($side * $x_vdd, $cx)}] [expr {$y_cross_pad - 0.115}] [expr {max($side * $x_vdd, $cx)}] [expr {$y_cross_pad + 0.115}]
+    paint_box m1 [expr {min($side * $x_vdd, $inner)}] [expr {$y_cross + 0.5}] [expr {max($side * $x_vdd, $inner)}] [expr {$y_cross + 0.73}]
+    paint_box m1 [expr {min($side * $x_vdd, $cx)}] [expr {$y_cross_pad - 0.115}] [expr {max($side * $x_vdd, $cx)}] [expr {$y_cross_pad + 0.115}]
 }
 
 # Cross-couple the regeneration gates on tracks between the PMOS and NMOS latch rows
 set y_gate_latchn -4.85
 set y_gate_latchp -5.35
-comp1_wire m1 0.26 -1.625 $y_cross_pad -1.625 $y_gate_latchn
-comp1_via1 -1.625 $y_gate_latchn
-comp1_wire m1 0.26 1.625 $y_cross_pad 1.625 $y_gate_latchp
-comp1_via1 1.625 $y_gate_latchp
-comp1_wire m2 0.2 -1.625 $y_gate_latchn $x_lane_latch $y_gate_latchn
-comp1_wire m2 0.2 -$x_lane_latch $y_gate_latchp 1.625 $y_gate_latchp
+paint_wire m1 0.26 -1.625 $y_cross_pad -1.625 $y_gate_latchn
+paint_via1 -1.625 $y_gate_latchn v
+paint_wire m1 0.26 1.625 $y_cross_pad 1.625 $y_gate_latchp
+paint_via1 1.625 $y_gate_latchp v
+paint_wire m2 0.2 -1.625 $y_gate_latchn $x_lane_latch $y_gate_latchn
+paint_wire m2 0.2 -$x_lane_latch $y_gate_latchp 1.625 $y_gate_latchp
 
 # Run the tail clock from its gate down the centre line
 set y_tail_pad [comp1_gate_y pfet 0.42 $y_cross bottom]
-comp1_paint m1 -0.475 [expr {$y_tail_pad - 0.115}] 0.1 [expr {$y_tail_pad + 0.115}]
-comp1_wire m1 0.2 0.0 $y_tail_pad 0.0 $y_ckt_jog
+paint_box m1 -0.475 [expr {$y_tail_pad - 0.115}] 0.1 [expr {$y_tail_pad + 0.115}]
+paint_wire m1 0.2 0.0 $y_tail_pad 0.0 $y_ckt_jog
 
 # Place the NMOS latch pair between dummies, resets outside
 comp1_fet xlatchp nfet_01v8_lvt 0.42 0.15 1 -0.62 $y_latch top
@@ -272,56 +231,56 @@ foreach side {-1 1} {
 
     # Connect the latch gates to the cross-coupled tracks
     set cx [expr {$side * 0.62}]
-    comp1_wire m1 0.26 $cx $y_latch_top $cx $gate_track
-    comp1_via1 $cx $gate_track
+    paint_wire m1 0.26 $cx $y_latch_top $cx $gate_track
+    paint_via1 $cx $gate_track v
 
     # Join the latch drain to the reset drain, then run up to the gate track
     set drain [expr {$side * 0.4}]
     set reset_drain [expr {$side * 2.51}]
-    comp1_via1 $drain $y_latch
-    comp1_via1 $reset_drain $y_latch
-    comp1_wire m2 0.2 $drain $y_latch $reset_drain $y_latch
-    comp1_wire m1 0.23 $reset_drain $y_latch $reset_drain $drain_track
-    comp1_via1 $reset_drain $drain_track
+    paint_via1 $drain $y_latch v
+    paint_via1 $reset_drain $y_latch v
+    paint_wire m2 0.2 $drain $y_latch $reset_drain $y_latch
+    paint_wire m1 0.23 $reset_drain $y_latch $reset_drain $drain_track
+    paint_via1 $reset_drain $drain_track v
 
     # Tie the sources to the vss ring
-    comp1_wire li 0.17 [expr {$side * 0.84}] $y_latch [expr {$side * 0.84}] -8.25
-    comp1_wire li 0.17 [expr {$side * 2.95}] $y_latch [expr {$side * 2.95}] -5.8
-    comp1_wire li 0.17 [expr {$side * 3.59}] $y_latch [expr {$side * 3.59}] -5.8
+    paint_wire li 0.17 [expr {$side * 0.84}] $y_latch [expr {$side * 0.84}] -8.25
+    paint_wire li 0.17 [expr {$side * 2.95}] $y_latch [expr {$side * 2.95}] -5.8
+    paint_wire li 0.17 [expr {$side * 3.59}] $y_latch [expr {$side * 3.59}] -5.8
 
     # Tie the latch dummies to vss
     set cx [expr {$side * 1.65}]
-    comp1_paint m1 [expr {$cx - 0.145}] [expr {$y_latch_top - 0.115}] [expr {$cx + 0.145}] [expr {$y_latch_top + 0.205}]
-    comp1_wire li 0.17 $cx $y_latch_top $cx -5.8
-    comp1_wire li 0.17 [expr {$cx - 0.22}] $y_latch [expr {$cx - 0.22}] -8.25
-    comp1_wire li 0.17 [expr {$cx + 0.22}] $y_latch [expr {$cx + 0.22}] -8.25
+    paint_box m1 [expr {$cx - 0.145}] [expr {$y_latch_top - 0.115}] [expr {$cx + 0.145}] [expr {$y_latch_top + 0.205}]
+    paint_wire li 0.17 $cx $y_latch_top $cx -5.8
+    paint_wire li 0.17 [expr {$cx - 0.22}] $y_latch [expr {$cx - 0.22}] -8.25
+    paint_wire li 0.17 [expr {$cx + 0.22}] $y_latch [expr {$cx + 0.22}] -8.25
 
     # Take the node X reset drain to its lane
     set drain [expr {$side * 4.88}]
-    comp1_via1 $drain $y_latch
-    comp1_wire m2 0.2 $drain $y_latch [expr {$side * $x_lane_node}] $y_latch
+    paint_via1 $drain $y_latch v
+    paint_wire m2 0.2 $drain $y_latch [expr {$side * $x_lane_node}] $y_latch
 
     # Connect the reset gates to the ckr track
     foreach cx [list [expr {$side * 2.73}] [expr {$side * 4.235}]] {
-        comp1_wire m1 0.26 $cx $y_latch_bottom $cx $y_ckr
-        comp1_via1 $cx $y_ckr
+        paint_wire m1 0.26 $cx $y_latch_bottom $cx $y_ckr
+        paint_via1 $cx $y_ckr v
     }
 }
-comp1_wire m2 0.2 -4.235 $y_ckr 4.235 $y_ckr
+paint_wire m2 0.2 -4.235 $y_ckr 4.235 $y_ckr
 
 # Run the side lanes on metal3
 set y_buffer_in -10.75
 foreach side {-1 1} {
     set x [expr {$side * $x_lane_node}]
-    comp1_wire m3 0.5 $x 1.3 $x $y_latch
-    comp1_via2 $x [expr {$side < 0 ? $y_xp : $y_xn}]
-    comp1_via2 $x $y_cross_node
-    comp1_via2 $x $y_latch
+    paint_wire m3 0.5 $x 1.3 $x $y_latch
+    paint_via2 $x [expr {$side < 0 ? $y_xp : $y_xn}] h
+    paint_via2 $x $y_cross_node h
+    paint_via2 $x $y_latch h
     set x [expr {$side * $x_lane_latch}]
-    comp1_wire m3 0.5 $x $y_cross_latch $x $y_buffer_in
-    comp1_via2 $x $y_cross_latch
-    comp1_via2 $x [expr {$side < 0 ? $y_gate_latchp : $y_gate_latchn}]
-    comp1_via2 $x $y_buffer_in
+    paint_wire m3 0.5 $x $y_cross_latch $x $y_buffer_in
+    paint_via2 $x $y_cross_latch h
+    paint_via2 $x [expr {$side < 0 ? $y_gate_latchp : $y_gate_latchn}] h
+    paint_via2 $x $y_buffer_in h
 }
 
 # Place the integration capacitors over the input pair, mirrored.
@@ -337,11 +296,11 @@ select clear
 # Connect the top plates to the lanes and the bottom plates to vss
 foreach side {-1 1} {
     set x_end [expr {$side * ($x_lane_node + 0.2)}]
-    comp1_paint m4 [expr {min($side * 3.5, $x_end)}] 0.45 [expr {max($side * 3.5, $x_end)}] 0.95
-    comp1_via3 [expr {$side * $x_lane_node}] 0.7
-    comp1_paint m3 [expr {min($side * 5.5, $side * 6.55)}] 2.5 [expr {max($side * 5.5, $side * 6.55)}] 3.65
-    comp1_via2 [expr {$side * 6.3}] 3.4
-    comp1_via1 [expr {$side * $x_vss}] 3.4
+    paint_box m4 [expr {min($side * 3.5, $x_end)}] 0.45 [expr {max($side * 3.5, $x_end)}] 0.95
+    paint_via3 [expr {$side * $x_lane_node}] 0.7
+    paint_box m3 [expr {min($side * 5.5, $side * 6.55)}] 2.5 [expr {max($side * 5.5, $side * 6.55)}] 3.65
+    paint_via2 [expr {$side * 6.3}] 3.4 h
+    paint_via1 [expr {$side * $x_vss}] 3.4 v
 }
 
 # Place the clock inverters, the latch buffers and the output latch, PMOS row over NMOS row.
@@ -362,21 +321,21 @@ foreach {cx pname pwidth nname nwidth} $columns {
     comp1_fet $nname nfet_01v8 $nwidth 0.15 1 $cx $y_logic_n top
     set top [comp1_gate_y pfet $pwidth $y_logic_p bottom]
     set bottom [comp1_gate_y nfet $nwidth $y_logic_n top]
-    comp1_wire m1 0.26 $cx $top $cx $bottom
+    paint_wire m1 0.26 $cx $top $cx $bottom
 }
 
 # Tie the logic sources to the rings
 foreach x {-4.92 -3.92 -2.43 -0.97 0.97 2.43 3.92 4.92} {
-    comp1_wire li 0.17 $x $y_logic_p $x -8.95
+    paint_wire li 0.17 $x $y_logic_p $x -8.95
 }
 foreach x {-4.92 -3.92 -0.97 0.97 3.92 4.92} {
-    comp1_wire li 0.17 $x $y_logic_n $x -13.9
+    paint_wire li 0.17 $x $y_logic_n $x -13.9
 }
 
 # Join the parallel PMOS and the series NMOS of each NAND gate
 foreach side {-1 1} {
     foreach y [list $y_logic_p $y_logic_n] {
-        comp1_paint m1 [expr {min($side * 2.87, $side * 3.48)}] [expr {$y - 0.115}] [expr {max($side * 2.87, $side * 3.48)}] [expr {$y + 0.115}]
+        paint_box m1 [expr {min($side * 2.87, $side * 3.48)}] [expr {$y - 0.115}] [expr {max($side * 2.87, $side * 3.48)}] [expr {$y + 0.115}]
     }
 }
 
@@ -387,28 +346,28 @@ set y_gate_outn -12.0
 set y_bottom -14.2
 foreach side {-1 1} {
     set lane [expr {$side * 2.0}]
-    comp1_via1 [expr {$side * 2.87}] $y_logic_p
-    comp1_wire m2 0.2 [expr {$side * 2.87}] $y_logic_p $lane $y_logic_p
-    comp1_via1 $lane $y_logic_p
-    comp1_via1 [expr {$side * 2.43}] $y_logic_n
-    comp1_wire m2 0.26 [expr {$side * 2.43}] $y_logic_n $lane $y_logic_n
-    comp1_via1 $lane $y_logic_n
-    comp1_wire m1 0.2 $lane $y_logic_p $lane $y_bottom
+    paint_via1 [expr {$side * 2.87}] $y_logic_p v
+    paint_wire m2 0.2 [expr {$side * 2.87}] $y_logic_p $lane $y_logic_p
+    paint_via1 $lane $y_logic_p v
+    paint_via1 [expr {$side * 2.43}] $y_logic_n v
+    paint_wire m2 0.26 [expr {$side * 2.43}] $y_logic_n $lane $y_logic_n
+    paint_via1 $lane $y_logic_n v
+    paint_wire m1 0.2 $lane $y_logic_p $lane $y_bottom
 }
 
 # Cross-couple the outputs in the gate channel, with clk between the two tracks
-comp1_via1 -2.65 $y_gate_outp
-comp1_via1 2.0 $y_gate_outp
-comp1_wire m2 0.2 -2.65 $y_gate_outp 2.0 $y_gate_outp
-comp1_via1 2.65 $y_gate_outn
-comp1_via1 -2.0 $y_gate_outn
-comp1_wire m2 0.2 -2.0 $y_gate_outn 2.65 $y_gate_outn
+paint_via1 -2.65 $y_gate_outp v
+paint_via1 2.0 $y_gate_outp v
+paint_wire m2 0.2 -2.65 $y_gate_outp 2.0 $y_gate_outp
+paint_via1 2.65 $y_gate_outn v
+paint_via1 -2.0 $y_gate_outn v
+paint_wire m2 0.2 -2.0 $y_gate_outn 2.65 $y_gate_outn
 
 # Feed the latch nodes into the buffer gates
 foreach side {-1 1} {
     set cx [expr {$side * 4.7}]
-    comp1_wire m2 0.2 $cx $y_buffer_in [expr {$side * $x_lane_latch}] $y_buffer_in
-    comp1_via1 $cx $y_buffer_in
+    paint_wire m2 0.2 $cx $y_buffer_in [expr {$side * $x_lane_latch}] $y_buffer_in
+    paint_via1 $cx $y_buffer_in v
 }
 
 # Run each buffer output down a metal2 strap and into its NAND gate.
@@ -419,58 +378,57 @@ foreach side {-1 1} {
     set drain [expr {$side * 4.48}]
     set strap [expr {$side * 4.2}]
     foreach y [list $y_logic_p $y_logic_n] {
-        comp1_via1 $drain $y
-        comp1_wire m2 0.26 $drain $y $strap $y
+        paint_via1 $drain $y v
+        paint_wire m2 0.26 $drain $y $strap $y
     }
-    comp1_wire m2 0.2 $strap $y_logic_p $strap $y_logic_n
-    comp1_wire m2 0.2 $strap $y_buffer_out [expr {$side * 3.7}] $y_buffer_out
-    comp1_via1 [expr {$side * 3.7}] $y_buffer_out
+    paint_wire m2 0.2 $strap $y_logic_p $strap $y_logic_n
+    paint_wire m2 0.2 $strap $y_buffer_out [expr {$side * 3.7}] $y_buffer_out
+    paint_via1 [expr {$side * 3.7}] $y_buffer_out v
 }
 
 # Feed clk into the inverters
-comp1_via1 -0.75 $y_gate_clk
-comp1_via1 0.75 $y_gate_clk
-comp1_wire m2 0.2 -0.75 $y_gate_clk 0.75 $y_gate_clk
+paint_via1 -0.75 $y_gate_clk v
+paint_via1 0.75 $y_gate_clk v
+paint_wire m2 0.2 -0.75 $y_gate_clk 0.75 $y_gate_clk
 
 # Take the inverter outputs to mirrored lanes, ckt up to the centre line and ckr up to the reset track
 foreach side {-1 1} {
     set lane [expr {$side * 1.5}]
     foreach y [list $y_logic_p $y_logic_n] {
-        comp1_via1 [expr {$side * 0.53}] $y
-        comp1_via1 $lane $y
-        comp1_wire m2 0.2 [expr {$side * 0.53}] $y $lane $y
+        paint_via1 [expr {$side * 0.53}] $y v
+        paint_via1 $lane $y v
+        paint_wire m2 0.2 [expr {$side * 0.53}] $y $lane $y
     }
     set y_end [expr {$side < 0 ? $y_ckt_jog : $y_ckr}]
-    comp1_wire m1 0.2 $lane $y_logic_n $lane $y_end
-    comp1_via1 $lane $y_end
+    paint_wire m1 0.2 $lane $y_logic_n $lane $y_end
+    paint_via1 $lane $y_end v
 }
-comp1_via1 0.0 $y_ckt_jog
-comp1_wire m2 0.2 -1.5 $y_ckt_jog 0.0 $y_ckt_jog
+paint_via1 0.0 $y_ckt_jog v
+paint_wire m2 0.2 -1.5 $y_ckt_jog 0.0 $y_ckt_jog
 
-# Label the ports
-comp1_label inp m2 -6.2 $y_inp
-comp1_label inn m2 6.2 $y_inn
-comp1_label clk m2 0.0 $y_gate_clk
-comp1_label outp m1 2.0 [expr {$y_bottom + 0.1}]
-comp1_label outn m1 -2.0 [expr {$y_bottom + 0.1}]
-comp1_label vdd m1 -$x_vdd 0.0
-comp1_label vss m1 -$x_vss -10.0
+# Label the ports in the schematic's order
+paint_label inp m2 -6.2 $y_inp 1
+paint_label inn m2 6.2 $y_inn 2
+paint_label clk m2 0.0 $y_gate_clk 3
+paint_label outp m1 2.0 [expr {$y_bottom + 0.1}] 4
+paint_label outn m1 -2.0 [expr {$y_bottom + 0.1}] 5
+paint_label vdd m1 -$x_vdd 0.0 6
+paint_label vss m1 -$x_vss -10.0 7
 
 # Label the internal nets
-comp1_label tail m2 1.5 $y_tail
-comp1_label xp m2 -4.0 $y_xp
-comp1_label xn m2 4.0 $y_xn
-comp1_label latchp m2 -4.0 $y_gate_latchp
-comp1_label latchn m2 4.0 $y_gate_latchn
-comp1_label ckt m1 0.0 -8.0
-comp1_label ckr m2 0.0 $y_ckr
-comp1_label latchpb m2 -4.2 -11.2
-comp1_label latchnb m2 4.2 -11.2
-comp1_label nandn_mid m1 -3.175 $y_logic_n
-comp1_label nandp_mid m1 3.175 $y_logic_n
+paint_label tail m2 1.5 $y_tail
+paint_label xp m2 -4.0 $y_xp
+paint_label xn m2 4.0 $y_xn
+paint_label latchp m2 -4.0 $y_gate_latchp
+paint_label latchn m2 4.0 $y_gate_latchn
+paint_label ckt m1 0.0 -8.0
+paint_label ckr m2 0.0 $y_ckr
+paint_label latchpb m2 -4.2 -11.2
+paint_label latchnb m2 4.2 -11.2
+paint_label nandn_mid m1 -3.175 $y_logic_n
+paint_label nandp_mid m1 3.175 $y_logic_n
 
-# Write the GDS
-puts "comp1: writing comp1.gds"
-select top cell
-gds write comp1.gds
+# Write the GDS and LEF
+puts "comp1: writing comp1.gds and comp1.lef"
+write_views comp1
 quit -noprompt

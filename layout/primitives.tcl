@@ -35,6 +35,24 @@ proc paint_wire {layer width x1 y1 x2 y2} {
     }
 }
 
+# Paint horizontal and vertical wires by their centre line and ends
+proc paint_hwire {layer y x1 x2 {width 0.3}} {
+    paint_wire $layer $width $x1 $y $x2 $y
+}
+
+proc paint_vwire {layer x y1 y2 {width 0.3}} {
+    paint_wire $layer $width $x $y1 $x $y2
+}
+
+# Draw a tap strip, with its contacts, local interconnect and metal1 inset from the diffusion
+proc paint_tap {diff contact x1 y1 x2 y2} {
+    paint_box $diff $x1 $y1 $x2 $y2
+    paint_box $contact [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    paint_box li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
+    paint_box mcon [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    paint_box m1 [expr {$x1 + 0.06}] [expr {$y1 + 0.06}] [expr {$x2 - 0.06}] [expr {$y2 - 0.06}]
+}
+
 # Draw a local-interconnect contact and the vias above it, each with its landing pads
 proc paint_mcon {x y} {
     paint_pad li $x $y 0.085 0.085
@@ -42,15 +60,44 @@ proc paint_mcon {x y} {
     paint_pad m1 $x $y 0.145 0.145
 }
 
-proc paint_via1 {x y} {
-    paint_pad m1 $x $y 0.16 0.16
-    paint_pad m2 $x $y 0.16 0.16
+# A via1's pads are square, or with v metal1 takes its 0.03 um overhang along y and metal2 along x,
+# and with h the reverse, so that a pad fits between close wires
+proc paint_via1 {x y {shape square}} {
+    switch $shape {
+        square {
+            paint_pad m1 $x $y 0.16 0.16
+            paint_pad m2 $x $y 0.16 0.16
+        }
+        v {
+            paint_pad m1 $x $y 0.13 0.16
+            paint_pad m2 $x $y 0.16 0.13
+        }
+        h {
+            paint_pad m1 $x $y 0.16 0.13
+            paint_pad m2 $x $y 0.13 0.16
+        }
+        default {
+            error "paint_via1: unknown shape $shape"
+        }
+    }
     paint_pad via1 $x $y 0.13 0.13
 }
 
-proc paint_via2 {x y} {
-    paint_pad m2 $x $y 0.19 0.19
-    paint_pad m3 $x $y 0.2 0.2
+# A via2's pads are square, or with h metal2 is narrowed in y under a wider metal3 pad
+proc paint_via2 {x y {shape square}} {
+    switch $shape {
+        square {
+            paint_pad m2 $x $y 0.19 0.19
+            paint_pad m3 $x $y 0.2 0.2
+        }
+        h {
+            paint_pad m2 $x $y 0.185 0.14
+            paint_pad m3 $x $y 0.25 0.25
+        }
+        default {
+            error "paint_via2: unknown shape $shape"
+        }
+    }
     paint_pad via2 $x $y 0.14 0.14
 }
 
@@ -82,6 +129,12 @@ proc paint_label {net layer x y {index ""}} {
     if {$index ne ""} {
         port make $index
     }
+}
+
+# Generate a device in place, drawn by the generator from the point (x, y)
+proc generate_at {name x y gen args} {
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    magic::gencell $gen $name {*}$args
 }
 
 # Place a generated device with its origin on (x, y)

@@ -1,6 +1,8 @@
 * Heacal converter
 * The deck gives the global parameters dev_<half>_<unit> (a deviations file) and the d_cosim
 * model heacal_ctrl_model that runs the controller image.
+.include deviation_capacitors.spice
+
 .subckt heacal vinp vinn vref vcm vdd vss clk rst_n cal_en cal_avg1 cal_avg0
 + cal_sel3 cal_sel2 cal_sel1 cal_sel0 dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + dvalid cal_done cal_sat cal_word9 cal_word8 cal_word7 cal_word6 cal_word5 cal_word4 cal_word3
@@ -10,41 +12,17 @@
 xbootp vinp bus_p vg_p trk vdd vss bootsw
 xbootn vinn bus_n vg_n trk vdd vss bootsw
 
-* main DAC halves
+* main DAC halves and their capacitor deviations
 xcdacp top_p vref vcm vss vdd vg_p bus_p trk_drv xrst
 + p_up9 p_up8 p_up7 p_up6 p_up5 p_up4 p_up3 p_up2 p_up1 p_up0
-+ p_dn9 p_dn8 p_dn7 p_dn6 p_dn5 p_dn4 p_dn3 p_dn2 p_dn1 p_dn0 cdac
-+ d8_0={dev_p_8_0} d8_1={dev_p_8_1} d8_2={dev_p_8_2} d8_3={dev_p_8_3} d8_4={dev_p_8_4} d8_5={dev_p_8_5}
-+ d8_6={dev_p_8_6} d8_7={dev_p_8_7} d8_8={dev_p_8_8} d8_9={dev_p_8_9} d8_10={dev_p_8_10} d8_11={dev_p_8_11}
-+ d8_12={dev_p_8_12} d8_13={dev_p_8_13} d8_14={dev_p_8_14} d8_15={dev_p_8_15} d7_0={dev_p_7_0} d7_1={dev_p_7_1}
-+ d7_2={dev_p_7_2} d7_3={dev_p_7_3} d7_4={dev_p_7_4} d7_5={dev_p_7_5} d7_6={dev_p_7_6} d7_7={dev_p_7_7}
-+ d6_0={dev_p_6_0} d6_1={dev_p_6_1} d6_2={dev_p_6_2} d6_3={dev_p_6_3} d5_0={dev_p_5_0} d5_1={dev_p_5_1}
-+ d4_0={dev_p_4_0} d3_0={dev_p_3_0} d3_1={dev_p_3_1} d3_2={dev_p_3_2} d3_3={dev_p_3_3} d3_4={dev_p_3_4}
-+ d3_5={dev_p_3_5} d3_6={dev_p_3_6} d3_7={dev_p_3_7} d2_0={dev_p_2_0} d2_1={dev_p_2_1} d2_2={dev_p_2_2}
-+ d2_3={dev_p_2_3} d1_0={dev_p_1_0} d1_1={dev_p_1_1} d0_0={dev_p_0_0} d9_0={dev_p_9_0} db_0={dev_p_b_0}
-+ db_1={dev_p_b_1} db_2={dev_p_b_2} dg_0={dev_p_g_0} dg_1={dev_p_g_1} dg_2={dev_p_g_2} dg_3={dev_p_g_3}
-+ dg_4={dev_p_g_4} dg_5={dev_p_g_5} dg_6={dev_p_g_6} dg_7={dev_p_g_7} dg_8={dev_p_g_8} dg_9={dev_p_g_9}
-+ dg_10={dev_p_g_10} dg_11={dev_p_g_11} dg_12={dev_p_g_12} dg_13={dev_p_g_13} dg_14={dev_p_g_14} dg_15={dev_p_g_15}
-+ dg_16={dev_p_g_16} dg_17={dev_p_g_17} dg_18={dev_p_g_18} dg_19={dev_p_g_19} dg_20={dev_p_g_20} dg_21={dev_p_g_21}
-+ dg_22={dev_p_g_22} dg_23={dev_p_g_23} dg_24={dev_p_g_24} dg_25={dev_p_g_25} dg_26={dev_p_g_26} dg_27={dev_p_g_27}
-+ dgt={dev_p_gt}
++ p_dn9 p_dn8 p_dn7 p_dn6 p_dn5 p_dn4 p_dn3 p_dn2 p_dn1 p_dn0
++ x_p b9_p b8_p b7_p b6_p b5_p b4_p b3_p b2_p b1_p b0_p cdac
 xcdacn top_n vref vcm vss vdd vg_n bus_n trk_drv xrst
 + n_up9 n_up8 n_up7 n_up6 n_up5 n_up4 n_up3 n_up2 n_up1 n_up0
-+ n_dn9 n_dn8 n_dn7 n_dn6 n_dn5 n_dn4 n_dn3 n_dn2 n_dn1 n_dn0 cdac
-+ d8_0={dev_n_8_0} d8_1={dev_n_8_1} d8_2={dev_n_8_2} d8_3={dev_n_8_3} d8_4={dev_n_8_4} d8_5={dev_n_8_5}
-+ d8_6={dev_n_8_6} d8_7={dev_n_8_7} d8_8={dev_n_8_8} d8_9={dev_n_8_9} d8_10={dev_n_8_10} d8_11={dev_n_8_11}
-+ d8_12={dev_n_8_12} d8_13={dev_n_8_13} d8_14={dev_n_8_14} d8_15={dev_n_8_15} d7_0={dev_n_7_0} d7_1={dev_n_7_1}
-+ d7_2={dev_n_7_2} d7_3={dev_n_7_3} d7_4={dev_n_7_4} d7_5={dev_n_7_5} d7_6={dev_n_7_6} d7_7={dev_n_7_7}
-+ d6_0={dev_n_6_0} d6_1={dev_n_6_1} d6_2={dev_n_6_2} d6_3={dev_n_6_3} d5_0={dev_n_5_0} d5_1={dev_n_5_1}
-+ d4_0={dev_n_4_0} d3_0={dev_n_3_0} d3_1={dev_n_3_1} d3_2={dev_n_3_2} d3_3={dev_n_3_3} d3_4={dev_n_3_4}
-+ d3_5={dev_n_3_5} d3_6={dev_n_3_6} d3_7={dev_n_3_7} d2_0={dev_n_2_0} d2_1={dev_n_2_1} d2_2={dev_n_2_2}
-+ d2_3={dev_n_2_3} d1_0={dev_n_1_0} d1_1={dev_n_1_1} d0_0={dev_n_0_0} d9_0={dev_n_9_0} db_0={dev_n_b_0}
-+ db_1={dev_n_b_1} db_2={dev_n_b_2} dg_0={dev_n_g_0} dg_1={dev_n_g_1} dg_2={dev_n_g_2} dg_3={dev_n_g_3}
-+ dg_4={dev_n_g_4} dg_5={dev_n_g_5} dg_6={dev_n_g_6} dg_7={dev_n_g_7} dg_8={dev_n_g_8} dg_9={dev_n_g_9}
-+ dg_10={dev_n_g_10} dg_11={dev_n_g_11} dg_12={dev_n_g_12} dg_13={dev_n_g_13} dg_14={dev_n_g_14} dg_15={dev_n_g_15}
-+ dg_16={dev_n_g_16} dg_17={dev_n_g_17} dg_18={dev_n_g_18} dg_19={dev_n_g_19} dg_20={dev_n_g_20} dg_21={dev_n_g_21}
-+ dg_22={dev_n_g_22} dg_23={dev_n_g_23} dg_24={dev_n_g_24} dg_25={dev_n_g_25} dg_26={dev_n_g_26} dg_27={dev_n_g_27}
-+ dgt={dev_n_gt}
++ n_dn9 n_dn8 n_dn7 n_dn6 n_dn5 n_dn4 n_dn3 n_dn2 n_dn1 n_dn0
++ x_n b9_n b8_n b7_n b6_n b5_n b4_n b3_n b2_n b1_n b0_n cdac
+xdevp top_p x_p b9_p b8_p b7_p b6_p b5_p b4_p b3_p b2_p b1_p b0_p vss cdac_deviations_p
+xdevn top_n x_n b9_n b8_n b7_n b6_n b5_n b4_n b3_n b2_n b1_n b0_n vss cdac_deviations_n
 
 * calibration DAC halves
 xcalp top_p vref vcm vss vdd xrst cal_p6 cal_p5 cal_p4 cal_p3 cal_p2 cal_p1 cal_p0 caldac

@@ -218,16 +218,6 @@ def test_top_parasitic_fit_recovers_a_known_value():
         model.fit_top_parasitic(parameters, halves, 1.2)
 
 
-def test_bench_reads_the_capacitors_of_a_subcircuit(tmp_path):
-    bench = load_bench()
-    netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt cdac top x b\nxcb_0 top x sky130_fd_pr__cap_mim_m3_1 w=2 l=2\n"
-                       "xsw b g bus vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\ncw_x x vss 4f\n.ends cdac\n")
-    assert bench.subcircuit_capacitors(netlist, "cdac") == (["xcb_0"], ["cw_x"])
-    with pytest.raises(RuntimeError):
-        bench.subcircuit_capacitors(netlist, "caldac")
-
-
 def test_bench_refuses_a_garbled_noise_table(tmp_path):
     bench = load_bench()
     table = tmp_path / "onoise.txt"

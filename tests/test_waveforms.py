@@ -34,7 +34,7 @@ def test_capacitances_by_device_name():
     assert values == {"c.xdut.xcdacp.xc8_0.c1": 9.245e-15, "c.xdut.xcdacp.cw_x": 4e-15}
 
 
-@pytest.mark.parametrize("text", ["", "Error: no such device\n", PRINTED_CAPACITANCES + "@c.a[capacitance] = -1e-15\n",
+@pytest.mark.parametrize("text", ["", "Error: no such device\n", PRINTED_CAPACITANCES + "@c.a[capacitance] = nan\n",
                                   PRINTED_CAPACITANCES * 2, "@c.a[capacitance] = 1e-15 extra\n"])
 def test_garbled_capacitances_fail(text):
     with pytest.raises(ValueError):

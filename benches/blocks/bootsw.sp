@@ -28,14 +28,15 @@ vhold hold 0 pwl(0 {vdd} 250n {vdd} 250.5n 0 500n 0 500.5n {vdd})
 
 * device under test, loaded by the main DAC and the top-plate switches
 xdut vin bus vg trk vdd 0 bootsw
-xcdac top vref vcm 0 vdd vg bus trk_drv hold up up up up up up up up up up dn dn dn dn dn dn dn dn dn dn cdac
+xcdac top vref vcm 0 vdd vg bus trk_drv hold up up up up up up up up up up dn dn dn dn dn dn dn dn dn dn
++ x b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 cdac
 xs12 top top_n vcm hold vdd 0 vcm_switch
 ctop top 0 60f
 ctopn top_n 0 400f
 
 * test current into the largest bottom plate, +itest then -itest at each input level
 .param itest=10u
-itst 0 xcdac.b8 pwl(0 0 820n 0 820.5n {itest} 836n {itest} 836.5n {-itest} 852n {-itest} 852.5n 0
+itst 0 b8 pwl(0 0 820n 0 820.5n {itest} 836n {itest} 836.5n {-itest} 852n {-itest} 852.5n 0
 + 880n 0 880.5n {itest} 896n {itest} 896.5n {-itest} 912n {-itest} 912.5n 0
 + 940n 0 940.5n {itest} 956n {itest} 956.5n {-itest} 972n {-itest} 972.5n 0
 + 1000n 0 1000.5n {itest} 1016n {itest} 1016.5n {-itest} 1032n {-itest} 1032.5n 0
@@ -56,7 +57,7 @@ clvg2 lvg2 0 40f
 .control
 set num_threads=1
 save vin bus vg trk vdd xdut.trkb xdut.top xdut.bot xdut.dis xdut.gp vlbus1#branch vlbus2#branch
-+ xcdac.b8 xcdac.b7 xcdac.b6 xcdac.b5 xcdac.b4 xcdac.b3 xcdac.b2 xcdac.b1 xcdac.b0 xcdac.b9
++ b8 b7 b6 b5 b4 b3 b2 b1 b0 b9
 tran 50p 1230n
 linearize
 let step = 50e-12
@@ -64,7 +65,7 @@ let step = 50e-12
 * on-resistance from the pin to the largest bottom plate at each input level
 let itest = 10e-6
 let csample = 32*@c.xcdac.xc8_0.c1[capacitance] + 10e-15
-let path = v(xcdac.b8) - v(vin)
+let path = v(b8) - v(vin)
 let main = v(bus) - v(vin)
 let ron = vector(7)
 let ronmain = vector(7)
@@ -102,16 +103,16 @@ let s_pass_p = max(abs(gp - vg), abs(gp - top))
 let s_gp_hold = max(abs(vg - gp), abs(vg - v(vdd)))
 let s_gp_kick = max(abs(trkb - gp), abs(trkb - bot))
 let s_gp_on = max(abs(vg - gp), abs(vg - bot))
-let s_array8 = max(abs(vg - v(bus)), abs(vg - v(xcdac.b8)))
-let s_array7 = max(abs(vg - v(bus)), abs(vg - v(xcdac.b7)))
-let s_array6 = max(abs(vg - v(bus)), abs(vg - v(xcdac.b6)))
-let s_array5 = max(abs(vg - v(bus)), abs(vg - v(xcdac.b5)))
-let s_array4 = max(abs(vg - v(bus)), abs(vg - v(xcdac.b4)))
-let s_array3 = max(abs(vg - v(bus)), abs(vg - v(xcdac.b3)))
-let s_array2 = max(abs(vg - v(bus)), abs(vg - v(xcdac.b2)))
-let s_array1 = max(abs(vg - v(bus)), abs(vg - v(xcdac.b1)))
-let s_array0 = max(abs(vg - v(bus)), abs(vg - v(xcdac.b0)))
-let s_array9 = max(abs(vg - v(bus)), abs(vg - v(xcdac.b9)))
+let s_array8 = max(abs(vg - v(bus)), abs(vg - v(b8)))
+let s_array7 = max(abs(vg - v(bus)), abs(vg - v(b7)))
+let s_array6 = max(abs(vg - v(bus)), abs(vg - v(b6)))
+let s_array5 = max(abs(vg - v(bus)), abs(vg - v(b5)))
+let s_array4 = max(abs(vg - v(bus)), abs(vg - v(b4)))
+let s_array3 = max(abs(vg - v(bus)), abs(vg - v(b3)))
+let s_array2 = max(abs(vg - v(bus)), abs(vg - v(b2)))
+let s_array1 = max(abs(vg - v(bus)), abs(vg - v(b1)))
+let s_array0 = max(abs(vg - v(bus)), abs(vg - v(b0)))
+let s_array9 = max(abs(vg - v(bus)), abs(vg - v(b9)))
 let worst = s_inv_p
 let worst = max(worst, s_inv_n)
 let worst = max(worst, s_sw)

@@ -34,14 +34,14 @@ vdn3 dn3 0 pwl(0 0 300n 0 300.5n {vdd} 425n {vdd} 425.5n 0 550n 0 550.5n {vdd} 6
 * device under test with its switch, top-plate switches and the comparator and calibration DAC load
 xboot vin bus vg trk vdd 0 bootsw
 xdut top vref vcm 0 vdd vg bus trk_drv hold upb upa upb upb upb up4 up3 upb upb upb
-+ dnb dna dnb dnb dnb dn4 dn3 dnb dnb dnb cdac
++ dnb dna dnb dnb dnb dn4 dn3 dnb dnb dnb x b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 cdac
 xs12 top top_n vcm hold vdd 0 vcm_switch
 ctop top 0 20f
 ctopn top_n 0 400f
 
 .control
 set num_threads=1
-save top vref vcm xdut.b8 xdut.b7 xdut.b3 xdut.b0 xdut.x
+save top vref vcm b8 b7 b3 b0 x
 + @m.xdut.xbit8.xref.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbit8.xgnd.msky130_fd_pr__nfet_01v8[id]
 + @m.xdut.xbit8.xcmd.msky130_fd_pr__nfet_01v8_lvt[id]
 + @m.xdut.xbit0.xref.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xbit0.xgnd.msky130_fd_pr__nfet_01v8[id]
@@ -73,7 +73,7 @@ while edge < 7
   let last = first + floor(spans[edge]/step)
   let window = time_axis[first,last] - edges[edge]
   foreach plate 8 7 3 0
-    let plate_v = v(xdut.b$plate)[first,last]
+    let plate_v = v(b$plate)[first,last]
     let final = plate_v[length(plate_v)-1]
     let target = (abs(final - vref_v) lt 0.1)*vref_v + (abs(final - vcm_v) lt 0.1)*vcm_v
     let late = vecmax(window*(abs(plate_v - target) gt tol))
@@ -87,7 +87,7 @@ let settle_vcm_ns = vecmax(settle[4,6])*1e9
 let tau_ns = settle_ns/ln(1.0/tol)
 
 * final levels of the largest bottom plate against the rails and vcm
-let b8 = v(xdut.b8)
+let b8 = v(b8)
 let level_ref = b8[floor(420e-9/step)] - v(vref)[floor(420e-9/step)]
 let level_gnd = b8[floor(545e-9/step)]
 let level_vcm = b8[floor(795e-9/step)] - v(vcm)[floor(795e-9/step)]
@@ -96,7 +96,7 @@ print level_ref level_gnd level_vcm
 * shoot-through from one supply to another through capacitors 8 and 0, the smaller current of two
 * paths that conduct at once in series through the bottom plate (ngspice reports id without its sign,
 * so the bottom plate against vcm sets the direction)
-let b0 = v(xdut.b0)
+let b0 = v(b0)
 let ref8 = abs(@m.xdut.xbit8.xref.msky130_fd_pr__pfet_01v8_lvt[id])
 let gnd8 = abs(@m.xdut.xbit8.xgnd.msky130_fd_pr__nfet_01v8[id])
 let cm8 = abs(@m.xdut.xbit8.xcmd.msky130_fd_pr__nfet_01v8_lvt[id])

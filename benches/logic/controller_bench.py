@@ -76,10 +76,8 @@ def true_residuals(front):
     """Residual of capacitors 8 to 5 of each half in LSB, in read-back order, from the model's capacitors."""
     result = []
     for index, half in capacitors.ORDER:
-        values = front.halves[half]
-        groups = {str(i): values.main[i] for i in range(10)}
-        groups.update(b=values.bridge, g=values.x_ground)
-        result.append(capacitors.residuals(capacitors.effective(groups, x_parasitic=0.0))[index])
+        weights = capacitors.plate_weights(*front.halves[half].matrices())
+        result.append(capacitors.residuals(weights)[index])
     return result
 
 
