@@ -317,13 +317,13 @@ def block_parameters(env):
     figures = {}
 
     # Top plates, attenuation and every capacitance
-    capacitors = folder / "capacitors.txt"
-    if capacitors.exists():
-        capacitors.unlink()
+    capacitor_file = folder / "capacitors.txt"
+    if capacitor_file.exists():
+        capacitor_file.unlink()
     printed = read_printed(simulate(env, "array", array_deck(env, devices_path)))
     msb_step = figure(printed, "msb_step_v", "array")
     caldac_swing = figure(printed, "caldac_swing_v", "array")
-    table = read_capacitances(capacitors.read_text())
+    table = read_capacitances(capacitor_file.read_text())
     measured_k = 2.0 * msb_step / vref
 
     # Unit, trim and parasitics at this corner from the MIM units and the drawn netlist, deviations left out.
