@@ -16,8 +16,10 @@ xbot_n bot trkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 xtop_p vdd vg top top sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * discharge vg through a cascode that takes the boosted voltage
-xdis_c vg vdd dis vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xdis_n dis trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The cascode is ten times the strength of the switch below it, so dis stays near vdd less a threshold
+* while vg falls from its boosted level and neither device sees much more than vdd.
+xdis_c vg vdd dis vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vth, so dis sits high at ss
+xdis_n dis trkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate, so its release kicks vg little
 
 * lift the capacitor onto the input while on
 xin_n vin vg bot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -26,7 +28,9 @@ xpass_p vg gp top top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 p
 * gate of the pass device, at vdd while off and on the bottom plate while on
 * The kick is a p-device with its gate on trkb, so the bottom plate dipping below ground at the start
 * of tracking puts no gate at vdd against it.
-xgp_hold gp vg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so the kick wins at ss
+* The hold device pulls gp to top rather than vdd, so gp following the bottom plate below ground at the
+* start of tracking puts no more than the capacitor's own voltage across it.
+xgp_hold gp vg top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so the kick wins at ss
 xgp_kick gp trkb bot gp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xgp_on gp vg bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low vth, so gp stays driven while vg falls
 
