@@ -33,10 +33,4 @@ xpass_p vg gp top top sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 p
 xgp_hold gp vg top top sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, so the kick wins at ss
 xgp_kick gp trkb bot gp sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xgp_on gp vg bot vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ low vth, so gp stays driven while vg falls
-
-* estimated wire loads
-cw_top top vss 3f $ includes the n-wells of xtop_p and xpass_p
-cw_bot bot vss 2f
-cw_gp gp vss 1f
-cw_trkb trkb vss 3f
 .ends bootsw
