@@ -10,7 +10,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from heacal import capacitors, deviations, linearity, model, runner  # noqa: E402
+from heacal import capacitors, cases, deviations, linearity, model, runner  # noqa: E402
 from heacal.waveforms import read_capacitances, read_raw, rising_edges, sample  # noqa: E402
 
 CLOCK_NS = 125.0
@@ -32,10 +32,6 @@ REPEATS = (1, 2, 4, 8)
 
 LSB_V = 2.0 / 1024
 
-# Eight inputs next to major carries, then two beyond full scale, in LSB from mid-scale
-CARRY_INPUTS_LSB = (0.5, -0.5, 255.5, -255.5, 256.5, -256.5, 0.94 / LSB_V, -0.94 / LSB_V)
-OVER_INPUTS_LSB = (1.05 / LSB_V, -1.05 / LSB_V)
-OVER_CODES = (1023, 0)
 
 
 def pwl(points):
@@ -185,7 +181,9 @@ def main():
     devices_path = folder / "deviations.spice"
     devices_path.write_text(deviations.render(devs))
 
-    inputs = CARRY_INPUTS_LSB + OVER_INPUTS_LSB
+    carry_inputs, over = cases.dc_inputs()
+    inputs = carry_inputs + tuple(x for x, _ in over)
+    print(f"{len(carry_inputs)} inputs next to carries and {len(over)} beyond full scale from tests/cases", flush=True)
     frame = FRAME_CYCLES * CLOCK_NS * 1e-9
     first = first_frame_s(repeats)
     readback = first + (len(inputs) + 0.25) * frame
@@ -217,7 +215,7 @@ def main():
     # The MSB step is half the reference at the input, which gives the top plates' attenuation
     attenuation = 2 * float(np.median(steps[:8])) / float(env["SIGNOFF_VREF"])
 
-    carry = len(CARRY_INPUTS_LSB)
+    carry = len(carry_inputs)
     x = np.array(inputs[:carry])
     code_array = np.array(codes[:carry])
     errors = linearity.code_errors(x, code_array)
@@ -235,7 +233,7 @@ def main():
               f"fine error {fine_errors[k]:+.3f} LSB, model code {model_codes[k]}, "
               f"model fine error {model_errors[k]:+.3f} LSB")
     over = 0
-    for k, want in enumerate(OVER_CODES):
+    for k, (_, want) in enumerate(over):
         got = codes[carry + k]
         print(f"input {inputs[carry + k] * LSB_V:+.5f} V: code {got} (must be {want})")
         over += got != want

@@ -16,6 +16,8 @@ TESTS = ROOT / "benches" / "logic"
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(TESTS))
 
+from heacal import cases  # noqa: E402
+
 SOURCES = (ROOT / "rtl" / "heacal_ctrl.sv", ROOT / "rtl" / "heacal_clock_gate.sv")
 TOP = "heacal_ctrl"
 
@@ -57,6 +59,10 @@ class QuietStdout:
 
 
 def run(build):
+    # Read the case files first, so that a missing or garbled one stops the bench with its own message
+    print(f"{len(cases.controller_sets())} deviation sets, {len(cases.controller_inputs())} carry inputs and "
+          f"{len(cases.reset_points())} reset points from tests/cases", flush=True)
+
     # Build the controller once for both test modules
     runner = get_runner("icarus")
     print(f"building {TOP} in Icarus", flush=True)

@@ -12,17 +12,20 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from heacal import capacitors, deviations, linearity, model, noise, runner, spectrum  # noqa: E402
+from heacal import capacitors, cases, deviations, linearity, model, noise, runner, spectrum  # noqa: E402
 from heacal.waveforms import read_capacitances, read_printed  # noqa: E402
 
 # The same planted MSB excess as the dc bench, so that both benches see one converter
 MSB_RESIDUAL_LSB = 3.0
 DEVIATIONS = os.environ.get("HEACAL_DEVIATIONS", "netlist/deviations.spice")
 
-SAMPLES = 4096
-LEVEL_DBFS = -0.5
-RATE = 500e3
-SEED = 1
+# Coherent sine and carry inputs from tests/cases
+SINE = cases.model_sine()
+SAMPLES = SINE["samples"]
+LEVEL_DBFS = SINE["level_dbfs"]
+RATE = SINE["rate_hz"]
+SEED = SINE["seed"]
+CARRY_INPUTS_LSB, _ = cases.dc_inputs()
 AVERAGED = 2
 
 # Input levels of the tracking lag and the ramp that measures it
@@ -34,8 +37,6 @@ RAMP_NS = 110.0
 # Comp2's noise below this frequency is removed by its offset storage before each search
 COMP2_NOISE_START_HZ = 100e3
 
-# Eight inputs next to major carries, in LSB from mid-scale, as in the dc bench
-CARRY_INPUTS_LSB = (0.5, -0.5, 255.5, -255.5, 256.5, -256.5, 0.94 / model.LSB_V, -0.94 / model.LSB_V)
 
 environment = runner.environment
 includes = runner.includes
@@ -439,7 +440,7 @@ def print_parameters(parameters, figures):
 
 def sine_record(parameters, devs, cal_avg, calibrate=True, seed=SEED, halves=None):
     """Codes of the coherent near-Nyquist sine after calibration (or with zero correction)."""
-    cycles = spectrum.coherent_cycles(SAMPLES, 0.49 * SAMPLES)
+    cycles = spectrum.coherent_cycles(SAMPLES, SINE["cycles_fraction"] * SAMPLES)
     front = model.Converter(parameters, devs, noise=True, seed=seed, halves=halves)
     controller = model.Controller(cal_avg=cal_avg)
     if calibrate:

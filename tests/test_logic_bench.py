@@ -13,7 +13,7 @@ from cocotb.types import LogicArray  # noqa: E402
 import controller_bench  # noqa: E402
 import harness  # noqa: E402
 import reset_bench  # noqa: E402
-from heacal import deviations, model  # noqa: E402
+from heacal import cases, deviations, model  # noqa: E402
 
 
 def load_runner():
@@ -51,12 +51,13 @@ def test_unknown_bits_count_once_an_edge_while_the_window_is_open():
     assert counter.first == "hold"
 
 
-def test_reset_points_are_fixed_and_reach_calibration_and_conversion():
-    points = reset_bench.reset_points()
-    assert points == reset_bench.reset_points()
+def test_reset_points_are_the_generator_s_and_reach_calibration_and_conversion():
+    points = cases.reset_points()
+    assert points == cases.generate_reset_points()
     assert len(points) >= 20
+    # The controller starts on the third rising edge after release
     calibrating = [p for p in points if p["cal_en"]
-                   and p["cycles"] < reset_bench.START_CYCLES + reset_bench.calibration_cycles(p["cal_avg"])]
+                   and p["cycles"] < 3 + controller_bench.calibration_cycles(p["cal_avg"])]
     assert len(calibrating) >= 8
     assert len(points) - len(calibrating) >= 8
     on_edges = [p for p in points if p["offset_ps"] % (harness.CLOCK_NS * 500) == 0]

@@ -8,33 +8,17 @@ import cocotb
 import numpy as np
 
 from harness import Harness, levels
-from heacal import capacitors, deviations, linearity, model
+from heacal import capacitors, cases, deviations, linearity, model
 
 ROOT = Path(__file__).resolve().parents[2]
 COMMITTED = ROOT / "netlist" / "deviations.spice"
 MAX_REPORTS = 30
 
-# Deviation sets: name, generator seed (None for the committed set), matching, planted MSB residual in
-# LSB, cal_avg, comparator offsets, and whether a search must saturate. Comp1, Comp2 and the kT/C of the
-# plates are noisy where cal_avg is above 0.
-SETS = (
-    ("committed", None, "signoff", 0.0, 0, False, False),
-    ("committed +2 LSB", None, "signoff", 2.0, 1, False, False),
-    ("committed -6 LSB", None, "signoff", -6.0, 2, True, False),
-    ("seed 2 +6 LSB", 2, "signoff", 6.0, 3, False, False),
-    ("seed 3 -2 LSB", 3, "signoff", -2.0, 0, True, False),
-    ("seed 4 stress matching", 4, "stress", 0.0, 0, True, False),
-    ("committed +6.5 LSB", None, "signoff", 6.5, 0, False, False),
-    ("committed +12 LSB", None, "signoff", 12.0, 0, False, True),
-    ("seed 5 -12 LSB", 5, "signoff", -12.0, 1, False, True),
-)
-
 # Comparator offsets where a set has them, which the half-difference of each residual must cancel
 OFFSETS = dict(comp1_offset_v=0.6e-3, comp2_offset_v=-0.9e-3)
 RAMP_SET = "committed +6.5 LSB"
 
-# Inputs in LSB: next to the major carries, then fixed-seed ones over the whole range
-CARRY_INPUTS_LSB = (0.4, -0.6, 255.6, -256.4, 127.7, -128.3, 383.5, -384.5)
+# Fixed-seed inputs over the whole range that follow the case file's carry inputs
 SPREAD_INPUTS = 32
 RAMP_POINTS = 96
 
@@ -85,10 +69,10 @@ def signed(word):
     return word - 1024 if word >= 512 else word
 
 
-def inputs_of(index):
+def inputs_of(index, carry):
     rng = random.Random(100 + index)
     spread = [rng.uniform(-515.0, 515.0) for _ in range(SPREAD_INPUTS)]
-    return [levels(x) for x in list(CARRY_INPUTS_LSB) + spread]
+    return [levels(x) for x in list(carry) + spread]
 
 
 def ramp():
@@ -111,11 +95,12 @@ def check_frames(tally, name, harness):
                 f"{name}: {len(wrong)} of {len(harness.pulses)} frames without 10 comp1_clk pulses")
 
 
-async def calibrate_and_compare(dut, harness, tally, parameters, index, spec):
-    name, seed, matching, planted, cal_avg, offsets, saturates = spec
+async def calibrate_and_compare(dut, harness, tally, parameters, index, spec, carry):
+    name, seed, matching, planted, cal_avg, offsets, saturates = (
+        spec[key] for key in ("name", "seed", "matching", "planted_lsb", "cal_avg", "offsets", "saturates"))
     devs = deviation_set(seed, matching, planted)
     noise = cal_avg > 0
-    inputs = inputs_of(index)
+    inputs = inputs_of(index, carry)
     if offsets:
         parameters = parameters.replace(**OFFSETS)
 
@@ -195,9 +180,13 @@ async def calibrate_and_convert(dut):
     tally = Tally(dut._log)
     parameters = model.Parameters.nominal()
 
+    specs = cases.controller_sets()
+    carry = cases.controller_inputs()
+    if RAMP_SET not in [spec["name"] for spec in specs]:
+        raise ValueError(f"controller_sets.csv has no set {RAMP_SET!r}, which the ramp converts")
     sets = {}
-    for index, spec in enumerate(SETS):
-        sets[spec[0]] = await calibrate_and_compare(dut, harness, tally, parameters, index, spec)
+    for index, spec in enumerate(specs):
+        sets[spec["name"]] = await calibrate_and_compare(dut, harness, tally, parameters, index, spec, carry)
     await ramp_with_and_without(dut, harness, tally, parameters, sets[RAMP_SET])
 
     dut._log.info("%d checks, %d failures", tally.checks, tally.failures)

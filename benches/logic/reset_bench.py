@@ -1,7 +1,6 @@
 """Controller reset test."""
 
 import json
-import random
 from pathlib import Path
 
 import cocotb
@@ -9,50 +8,11 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from harness import CLOCK_NS, OUTPUTS, Harness
-from heacal import deviations, model
+from heacal import cases, deviations, model
 
 ROOT = Path(__file__).resolve().parents[2]
-SEED = 7
-POINTS = 24
-
 # Edges are checked from the second rising edge after release for this many cycles
 WINDOW_CYCLES = 32
-
-# The controller starts on the third rising edge after release, then settles Comp2 for 8 cycles
-# and runs 16 measurements of 14 cycles for each repeat
-START_CYCLES = 3
-
-
-def calibration_cycles(cal_avg):
-    return 8 + 224 * (1 << cal_avg)
-
-
-def reset_points():
-    """Fixed-seed reset points: cal_en, cal_avg, where reset is asserted and how long it is held.
-
-    Every third point and every point with cal_en low lands mid-conversion, the others
-    mid-calibration, and every fifth falls exactly on a clock edge.
-    """
-    rng = random.Random(SEED)
-    points = []
-    for index in range(POINTS):
-        cal_avg = rng.randrange(4)
-        cal_en = index % 8 != 5
-        first = START_CYCLES + WINDOW_CYCLES + 2
-        length = calibration_cycles(cal_avg) if cal_en else 0
-        if index % 3 == 2 or not cal_en:
-            cycles = max(first, START_CYCLES + length) + rng.randrange(2, 80)
-        else:
-            cycles = rng.randrange(first, START_CYCLES + length - 1)
-        if index % 5 == 4:
-            offset_ps = rng.choice((0, CLOCK_NS * 500))
-        else:
-            offset_ps = rng.randrange(1, CLOCK_NS * 1000)
-        held_ps = rng.randrange(200, 3 * CLOCK_NS * 1000)
-        points.append(dict(cal_en=cal_en, cal_avg=cal_avg, cycles=cycles, offset_ps=offset_ps,
-                           held_ps=held_ps, select=rng.randrange(16)))
-    return points
-
 
 class UnknownCounter:
     """Counts output bits that are X or Z at clock edges while the window is open."""
@@ -86,7 +46,7 @@ async def reset_at_random_points(dut):
     modes = {}
     await Timer(CLOCK_NS // 2 + 11, "ns")
 
-    points = reset_points()
+    points = cases.reset_points()
     for index, point in enumerate(points):
         # Release with this point's settings and a fresh converter model
         harness.front = model.Converter(parameters, devs, noise=False, seed=1)

@@ -1,0 +1,131 @@
+"""Test inputs of the benches, read from tests/cases."""
+
+import csv
+import random
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+FOLDER = ROOT / "tests" / "cases"
+
+TRUE = ("1", "true", "yes")
+FALSE = ("0", "false", "no")
+
+
+def boolean(text):
+    if text.lower() in TRUE:
+        return True
+    if text.lower() in FALSE:
+        return False
+    raise ValueError(f"not a yes or no: {text!r}")
+
+
+def optional(kind):
+    def convert(text):
+        return None if text == "" else kind(text)
+    return convert
+
+
+def read(name, columns, folder=FOLDER):
+    """Rows of a case file as dictionaries, each column converted by its type; lines from # are comments."""
+    path = Path(folder) / name
+    if not path.is_file():
+        raise FileNotFoundError(f"case file {path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    rows = list(csv.reader(lines))
+    if not rows:
+        raise ValueError(f"case file {path} holds no header")
+    header = [field.strip() for field in rows[0]]
+    if header != list(columns):
+        raise ValueError(f"case file {path}: columns {header}, expected {list(columns)}")
+    result = []
+    for number, fields in enumerate(rows[1:], 2):
+        if len(fields) != len(header):
+            raise ValueError(f"case file {path}, row {number}: {len(fields)} fields for {len(header)} columns")
+        row = {}
+        for (column, kind), text in zip(columns.items(), fields):
+            try:
+                row[column] = kind(text.strip())
+            except ValueError as error:
+                raise ValueError(f"case file {path}, row {number}, column {column}: {error}") from None
+        result.append(row)
+    if not result:
+        raise ValueError(f"case file {path} holds no case")
+    return result
+
+
+def dc_inputs(folder=FOLDER):
+    """The dc bench's inputs in LSB from mid-scale: carry inputs, then over-range inputs with their codes."""
+    rows = read("dc_inputs.csv", {"input_lsb": float, "expected_code": optional(int)}, folder)
+    carry = tuple(row["input_lsb"] for row in rows if row["expected_code"] is None)
+    over = tuple((row["input_lsb"], row["expected_code"]) for row in rows if row["expected_code"] is not None)
+    if not carry or not over:
+        raise ValueError("dc_inputs.csv needs carry inputs and over-range inputs")
+    return carry, over
+
+
+def model_sine(folder=FOLDER):
+    """The model bench's coherent sine: samples, level, sample rate, target cycles per record and seed."""
+    rows = read("model_sine.csv", {"samples": int, "level_dbfs": float, "rate_hz": float,
+                                   "cycles_fraction": float, "seed": int}, folder)
+    if len(rows) != 1:
+        raise ValueError(f"model_sine.csv holds {len(rows)} sines, one expected")
+    return rows[0]
+
+
+def controller_sets(folder=FOLDER):
+    """The controller bench's deviation sets, each with its planted residual and expected saturation."""
+    return read("controller_sets.csv", {"name": str, "seed": optional(int), "matching": str, "planted_lsb": float,
+                                        "cal_avg": int, "offsets": boolean, "saturates": boolean}, folder)
+
+
+def controller_inputs(folder=FOLDER):
+    """Inputs next to the major carries, in LSB, which every controller bench set converts."""
+    return tuple(row["input_lsb"] for row in read("controller_inputs.csv", {"input_lsb": float}, folder))
+
+
+RESET_COLUMNS = {"cal_en": boolean, "cal_avg": int, "cycles": int, "offset_ps": int, "held_ps": int, "select": int}
+
+
+def reset_points(folder=FOLDER):
+    """The reset test's points: settings at release, the cycle and offset of the reset, and its length."""
+    return read("reset_points.csv", RESET_COLUMNS, folder)
+
+
+def generate_reset_points(seed=7, count=24, start_cycles=3, window_cycles=32, clock_ns=125):
+    """Fixed-seed reset points. Every third point and every point with cal_en low lands mid-conversion,
+    the others mid-calibration, and every fifth falls exactly on a clock edge."""
+    rng = random.Random(seed)
+    points = []
+    for index in range(count):
+        cal_avg = rng.randrange(4)
+        cal_en = index % 8 != 5
+        first = start_cycles + window_cycles + 2
+        length = 8 + 224 * (1 << cal_avg) if cal_en else 0
+        if index % 3 == 2 or not cal_en:
+            cycles = max(first, start_cycles + length) + rng.randrange(2, 80)
+        else:
+            cycles = rng.randrange(first, start_cycles + length - 1)
+        if index % 5 == 4:
+            offset_ps = rng.choice((0, clock_ns * 500))
+        else:
+            offset_ps = rng.randrange(1, clock_ns * 1000)
+        held_ps = rng.randrange(200, 3 * clock_ns * 1000)
+        points.append(dict(cal_en=cal_en, cal_avg=cal_avg, cycles=cycles, offset_ps=offset_ps,
+                           held_ps=held_ps, select=rng.randrange(16)))
+    return points
+
+
+def write_reset_points(path):
+    lines = ["# Generated by heacal/cases.py (seed 7); regenerate with `python3 -m heacal.cases`, never edit.",
+             ",".join(RESET_COLUMNS)]
+    for point in generate_reset_points():
+        lines.append(",".join(str(int(point[column]) if column == "cal_en" else point[column])
+                              for column in RESET_COLUMNS))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    target = FOLDER / "reset_points.csv"
+    write_reset_points(target)
+    print(f"wrote {target}", file=sys.stderr)
