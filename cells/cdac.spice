@@ -158,20 +158,4 @@ xbit0 bus vg b0 up0 dn0 cm vref vdd vss cdac_bit wsw=0.42 wref=0.42 wcm=0.42
 * capacitor 9, 1 Cu
 xbit9 bus vg b9 up9 dn9 cm vref vdd vss cdac_bit wsw=0.42 wref=0.42 wcm=0.42
 
-* estimated wire loads
-cw_top top vss 8f
-cw_x x vss 4f $ includes the bridge bottom plates
-cw_bus bus vss 10f
-cw_vg vg vss 8f
-cw_cm cm vss 5f
-cw_b8 b8 vss 5f
-cw_b7 b7 vss 3f
-cw_b6 b6 vss 2f
-cw_b5 b5 vss 1.5f
-cw_b4 b4 vss 1.25f
-cw_b3 b3 vss 3f
-cw_b2 b2 vss 2f
-cw_b1 b1 vss 1.5f
-cw_b0 b0 vss 1.25f
-cw_b9 b9 vss 1.25f
 .ends cdac
