@@ -28,13 +28,17 @@ set lsb {
     {3 9 3 2}
     {1 3 2 3}
 }
+set bridge_rows {0 1 2}
 proc unit_net {r c} {
-    global msb lsb
+    global msb lsb bridge_rows
     if {$c < 8} {
         return [lindex $msb $r $c]
     }
     if {$c == 8} {
-        return [expr {$r == 3 ? "T" : "B"}]
+        if {$r == 3} {
+            return T
+        }
+        return [expr {[lsearch $bridge_rows $r] >= 0 ? "B" : "E"}]
     }
     if {$c >= 12 && $c <= 15} {
         return [lindex $lsb $r [expr {$c - 12}]]
@@ -140,6 +144,7 @@ set units {}
 for {set r 0} {$r <= 3} {incr r} {
     for {set c 0} {$c <= 19} {incr c} {
         set net [unit_net $r $c]
+        if {$net eq "E"} continue
         set x [ux $c]
         set y [uy $r]
         if {$net eq "T"} {
@@ -176,7 +181,8 @@ for {set r 0} {$r <= 3} {incr r} {
 }
 
 # Bridge plates on X, through a tab into the spine gap
-foreach {r side} {0 up 1 down 2 up} {
+foreach r $bridge_rows {
+    set side [dict get {0 up 1 down 2 up} $r]
     set x [expr {[ux 8] + 1.7}]
     set y [uy $r]
     if {$side eq "up"} {
