@@ -108,9 +108,9 @@ xcg_24 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcg_25 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcg_26 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcg_27 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* The trim is one unit less the parasitic of x, taken as 4 fF of wiring (the bridge bottom plates
-* included) and about 0.45 fF of reset junction, with its length fitted for a weight of 1/16 at tt.
-xcgt x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.96
+* The trim balances the LSB group's weight error at slow against fast with node X as extracted.
+* It is the kit's smallest MIM, so X cannot take more parasitic than the drawn array has.
+xcgt x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * control inverters
 xtrk_p trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

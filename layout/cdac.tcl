@@ -12,7 +12,7 @@ load cdac
 # has a 0.53 um tab below it for its via2, which sets the row pitch.
 set px 3.5
 set py 3.9
-set trim_length 1.96
+set trim_length 1.0
 
 # Array contents, rows from the bottom, columns 0 to 19 (MSB centroid 0 to 7, node X block 8 to 19)
 # Capacitors 8 to 5 are point-symmetric about the centre of columns 0 to 7; D is a dummy on vss.
