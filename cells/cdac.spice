@@ -108,9 +108,9 @@ xcg_24 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcg_25 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcg_26 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcg_27 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* The trim is one unit less the parasitic of x, taken as 4 fF of wiring (the bridge bottom plates
-* included) and about 0.45 fF of reset junction, with its length fitted for a weight of 1/16 at tt.
-xcgt x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1.96
+* The trim balances the LSB group's weight error at slow against fast with node X as extracted.
+* It is the kit's smallest MIM, so X cannot take more parasitic than the drawn array has.
+xcgt x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
 
 * control inverters
 xtrk_p trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -158,20 +158,4 @@ xbit0 bus vg b0 up0 dn0 cm vref vdd vss cdac_bit wsw=0.42 wref=0.42 wcm=0.42
 * capacitor 9, 1 Cu
 xbit9 bus vg b9 up9 dn9 cm vref vdd vss cdac_bit wsw=0.42 wref=0.42 wcm=0.42
 
-* estimated wire loads
-cw_top top vss 8f
-cw_x x vss 4f $ includes the bridge bottom plates
-cw_bus bus vss 10f
-cw_vg vg vss 8f
-cw_cm cm vss 5f
-cw_b8 b8 vss 5f
-cw_b7 b7 vss 3f
-cw_b6 b6 vss 2f
-cw_b5 b5 vss 1.5f
-cw_b4 b4 vss 1.25f
-cw_b3 b3 vss 3f
-cw_b2 b2 vss 2f
-cw_b1 b1 vss 1.5f
-cw_b0 b0 vss 1.25f
-cw_b9 b9 vss 1.25f
 .ends cdac

@@ -23,7 +23,7 @@ UNIT_L_UM = 2.0
 
 # Trim MIM from node X to ground, as drawn in the cdac schematic
 TRIM_W_UM = 1.0
-TRIM_L_UM = 1.96
+TRIM_L_UM = 1.0
 
 SEED = 1
 HALVES = ("p", "n")
