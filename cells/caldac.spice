@@ -185,14 +185,4 @@ xdrv1 code1 b1 vref vdd vss caldac_driver wref=0.42
 * driver 0
 xdrv0 code0 b0 vref vdd vss caldac_driver wref=0.42
 
-* estimated wire loads
-cw_top top vss 2f
-cw_a a vss 3f $ includes the bottom plate of xcs
-cw_b6 b6 vss 7.4f
-cw_b5 b5 vss 4.2f
-cw_b4 b4 vss 2.6f
-cw_b3 b3 vss 1.8f
-cw_b2 b2 vss 1.4f
-cw_b1 b1 vss 1.2f
-cw_b0 b0 vss 1.1f
 .ends caldac
