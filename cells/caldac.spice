@@ -12,7 +12,7 @@ xout_n b cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * series capacitor to top
 * A 2 um unit couples the 1 um units of node a, so the step tracks Cu over the cap corners.
-xcs top a sky130_fd_pr__cap_mim_m3_1 w=2.067 l=2 $ step Cu/128 at tt with the parasitic of a
+xcs top a sky130_fd_pr__cap_mim_m3_1 w=1.985 l=2 $ step Cu/128 at tt with the extracted parasitic of a
 
 * bit 6, 64 units
 xc6_0 a b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1

@@ -157,7 +157,7 @@ puts "caldac: drawing the series unit and the reset of node a"
 set pad_shift 0.155
 
 # Series unit below gap 0, its bottom plate on node a and its top plate on top
-set series_width 2.065
+set series_width 1.985
 set series_right [expr {0.8 + $series_width}]
 paint_box m3 0.66 -5.05 [expr {max($series_right + 0.14, 2.85)}] -1.45
 paint_box mimcap 0.8 -4.3 $series_right -2.3
