@@ -16,7 +16,7 @@ set pitch_y 2.95
 set columns 18
 set rows 10
 
-# Bits of the active rows, bottom up; row 5 holds the small bits, mirrored about its centre
+# Bit of each row, bottom up (row 5 holds the small bits, mirrored about its centre)
 set row_bits {0 {} 1 6 2 5 3 6 4 4 5 small 6 6 7 5 8 6 9 {}}
 set small_bits {3 3 3 3 2 2 1 0 1 2 2 3 3 3 3 dummy}
 
