@@ -12,7 +12,7 @@ xout_n b cb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 
 * series capacitor to top
 * A 2 um unit couples the 1 um units of node a, so the step tracks Cu over the cap corners.
-xcs top a sky130_fd_pr__cap_mim_m3_1 w=2.067 l=2 $ step Cu/128 at tt with the parasitic of a
+xcs top a sky130_fd_pr__cap_mim_m3_1 w=1.985 l=2 $ step Cu/128 at tt with the extracted parasitic of a
 
 * bit 6, 64 units
 xc6_0 a b6 sky130_fd_pr__cap_mim_m3_1 w=1 l=1
@@ -185,14 +185,4 @@ xdrv1 code1 b1 vref vdd vss caldac_driver wref=0.42
 * driver 0
 xdrv0 code0 b0 vref vdd vss caldac_driver wref=0.42
 
-* estimated wire loads
-cw_top top vss 2f
-cw_a a vss 3f $ includes the bottom plate of xcs
-cw_b6 b6 vss 7.4f
-cw_b5 b5 vss 4.2f
-cw_b4 b4 vss 2.6f
-cw_b3 b3 vss 1.8f
-cw_b2 b2 vss 1.4f
-cw_b1 b1 vss 1.2f
-cw_b0 b0 vss 1.1f
 .ends caldac
