@@ -181,9 +181,10 @@ def main():
     devices_path = folder / "deviations.spice"
     devices_path.write_text(deviations.render(devs))
 
-    carry_inputs, over = cases.dc_inputs()
-    inputs = carry_inputs + tuple(x for x, _ in over)
-    print(f"{len(carry_inputs)} inputs next to carries and {len(over)} beyond full scale from tests/cases", flush=True)
+    carry_inputs, over_inputs = cases.dc_inputs()
+    inputs = carry_inputs + tuple(x for x, _ in over_inputs)
+    print(f"{len(carry_inputs)} inputs next to carries and {len(over_inputs)} beyond full scale from tests/cases",
+          flush=True)
     frame = FRAME_CYCLES * CLOCK_NS * 1e-9
     first = first_frame_s(repeats)
     readback = first + (len(inputs) + 0.25) * frame
@@ -233,7 +234,7 @@ def main():
               f"fine error {fine_errors[k]:+.3f} LSB, model code {model_codes[k]}, "
               f"model fine error {model_errors[k]:+.3f} LSB")
     over = 0
-    for k, (_, want) in enumerate(over):
+    for k, (_, want) in enumerate(over_inputs):
         got = codes[carry + k]
         print(f"input {inputs[carry + k] * LSB_V:+.5f} V: code {got} (must be {want})")
         over += got != want

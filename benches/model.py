@@ -63,7 +63,6 @@ def top_level_load(name):
 
 def array_deck(env, devices_path):
     """Both halves with their comparators and S1 and S2, the MSB step and a calibration DAC swing."""
-    zeros9 = " ".join(["zero"] * 9)
     return f"""* Heacal model bench, top plates, written by benches/model.py
 {includes(env, devices_path, ROOT / 'netlist' / 'deviation_capacitors.spice')}
 .options method=gear reltol=1e-4

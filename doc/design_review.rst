@@ -195,3 +195,102 @@ about each are below.
        ``sky130_fd_sc_hd__dlclkp_1``, so the enable's setup and hold against clk are timed.
      - The ``flow`` bench: the gates' enable paths are among its setup and hold checks (rows ``flow_setup_*``
        and ``flow_hold_*``), and the controller testbench checks the gated clocks over reset
+
+The specification as built was reviewed by reading the cells, the extracted core, a ``dc`` frame's
+waveforms, the model's spectrum code and the controller, by rerunning ``dc`` with other seeds and codes, and
+by measuring the controller's power from its own switching.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The controller draws far more than the converter: 135 uW with ss_n40C_1v40 and 225 uW with
+       ff_n40C_1v65 from a gate-level simulation of the routed netlist, against 2.5 uW for the analog
+       blocks. Every flip-flop is clocked on every cycle.
+     - serious
+     - Power from the switching of a gate-level simulation, a budget for the controller, and clock gating by
+       register group.
+     - Not built yet. It is the next piece of work, listed in ``signoff/pending``.
+   * - RV-2
+     - 18 of the converter's rows were met on the schematic, because ``bootsw``, ``cdac`` and ``caldac`` were
+       schematics with estimated wire loads, and the split array's weight rested on an estimate of node
+       X's parasitic.
+     - moderate
+     - The three blocks are drawn, the deviations sit in generated group capacitors outside the cells,
+       and the trim is refitted from the extracted node X.
+     - Every row of ``signoff/heacal.toml`` from layout; rows ``cdac_weight_error`` and
+       ``cdac_x_parasitic`` on the extracted ``cdac`` alone
+   * - RV-3
+     - The project kept no test inputs in ``tests/cases``: the benches held them as constants.
+     - minor
+     - ``dc``'s inputs, the model's sine, the controller bench's deviation sets and carry inputs, and the
+       reset points are plain files in ``tests/cases`` that the benches read.
+     - ``tests/test_cases.py``: each file reads, and a missing or garbled one fails with its name
+   * - RV-4
+     - Edges put up to 74 mV more than VDD across a ``bootsw`` device.
+     - minor
+     - The discharge cascode is stronger and the ``gp`` pull-up sits on ``top``. Three attempts left 49 to
+       144 mV over VDD on the schematic and 93 to 112 mV on the extracted switch, so the budget is not met.
+     - Row ``bootsw_stress`` on the extracted ``bootsw`` alone, listed in ``signoff/pending``
+   * - RV-5
+     - ``dc`` and ``model`` each carried an ngspice runner and ``environment()``, and the three core
+       layout scripts each carried the same drawing primitives.
+     - minor
+     - ``heacal/runner.py`` serves ``dc``, ``residual`` and ``model``. ``layout/primitives.tcl`` holds the
+       boxes, wires, vias, labels, ports and device placement that every cell's script sources. The core's
+       extracted netlists were unchanged by the move.
+     - Read at the next review
+   * - RV-6
+     - The plan named a 15 LSB MSB residual as in range, beyond the +/-8 LSB range.
+     - minor
+     - The controller bench's sets span -6 to +6.5 LSB in range and +/-12 LSB beyond it.
+     - ``logic`` (``tests/cases/controller_sets.csv``)
+
+The plan beyond the specification was reviewed in the same way before the blocks were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR-1
+     - Once ``cdac`` is drawn, benches that take node X from the schematic's wire load would miss its
+       extracted wiring, the top-to-X coupling and the bottom-plate couplings (5 fF unseen is about 0.35 LSB
+       of model agreement).
+     - serious
+     - Each half's capacitance matrix is built from the MIM units read from the simulator, every other
+       capacitor of the simulated netlist, found by its terminals, and the deviation capacitors
+       (``heacal/capacitors.py``).
+     - ``model_agreement`` and ``dc_residual_error`` at every corner with every block extracted
+   * - BR-2
+     - Node X's non-MIM capacitance does not follow the MIM corner, so a trim fitted at tt leaves a weight
+       error at slow and fast.
+     - serious
+     - Every capacitor on X sits in one block beside the MSB centroid with the reset, and the trim is fitted
+       to balance the corners.
+     - Row ``cdac_weight_error`` at every corner; ``cdac_x_parasitic`` prints X's extracted capacitance
+   * - BR-3
+     - The planted bridge fault patched the schematic only, so with the array drawn it moved nothing.
+     - serious
+     - The patch leaves out one bridge unit in both the schematic and the layout script.
+     - The faults check (``spec:sndr``)
+   * - BR-4
+     - A recalibration without reset would compute each error term against stale lower terms.
+     - serious
+     - Belongs to the recalibration mode, not built yet.
+     - Not built yet, listed in ``signoff/pending``
+   * - BR-5
+     - In standby at fast, each minimum-length PMOS that rests off with VDD across it leaks about 10 nA.
+     - serious
+     - Belongs to the standby mode, not built yet.
+     - Not built yet, listed in ``signoff/pending``

@@ -115,6 +115,49 @@ Bootstrapped switch
 - The first bench left the top plates floating and the bottom plates dragged them below ground. The bench
   now holds them with the real ``vcm_switch``.
 
+- On the stress bench over whole frames, the discharge cascode saw 1.75 to 1.79 V from drain to source
+  when ``trk`` fell, because ``xdis_n`` pulled ``dis`` down faster than ``vg`` and the boost capacitor
+  could discharge. The cascode is now an lvt device ten times as strong as ``xdis_n`` (1.51 V at slow).
+- The pull-up of ``gp`` saw 1.62 to 1.72 V at the start of tracking, because the bottom plate floats until
+  ``xin_n`` conducts and ``gp`` followed it below ground. Its source and body are now on ``top``.
+- A slower fall of ``trkb`` (``xinv_n`` and ``xdis_n`` at L = 0.5 um and 1 um) lowered the stress at slow but
+  pushed ``dis`` to 1.72 V at fast. It was reverted. The three recorded attempts left 49 to 144 mV, 63 to
+  117 mV and 61 to 109 mV over VDD on the schematic (the last is kept), and the extracted switch is 93 to
+  112 mV over VDD for up to 4 ns at the edges of ``trk``, which stays listed in ``signoff/pending``.
+- The first layout broke the minimum metal1 area at the generator's unused gate pads, and metal3 tracks came
+  within 1.34 um of the boost capacitor's capm. The pads were grown and the capacitor moved away, so only
+  the ``bot`` track reaches it.
+
+Main DAC layout
+---------------
+
+- Node X carries 16.7 fF of extracted capacitance besides its MIM units, against the plan's 5 fF. Each unit
+  on X has about 0.2 fF of fringe from its top plate to its own bottom plate (0.19 and 0.21 fF on the single
+  units 9 and 0), which Magic extracts apart from the MIM, so the 45 units on X give about 9 fF before any
+  wire. Single-via contacts and two short metal4 lines in the row gaps, in place of risers and a bus, left
+  16.7 fF. The LSB group's weight still holds within 0.05 LSB at every corner, because the fringe on the
+  LSB units and on the ground units largely cancel, and the row stays in ``signoff/pending``.
+- An inner dummy had no via from its top plate to its own plate, and LVS reported an extra MIM. A via3 on
+  its tab ties it.
+- The dummy frame was left on its own net. LVS passed, because it drops shorted dummies, but the extraction
+  put 1 fF from it to X. A via stack now takes it to vss.
+- The kit's KLayout deck refuses metal1 or metal2 edges under a MIM, so every wire keeps out of the unit
+  footprints: metal2 jogs in the row gaps, metal1 in the column gaps.
+- 1 um x 1 um is the kit's smallest MIM, so the refitted trim cannot be shorter. The balance point of the
+  weight over the corners needed about 0.975 um, which leaves 0.01 LSB.
+
+Calibration DAC layout
+----------------------
+
+- The kit's generator centres a transistor on its bounding box, not its diffusion, when the gate contact
+  is on one side only. The poly links missed the moved gates, and LVS reported the ``xrst`` and code inputs
+  short of a PMOS gate. The script moves those devices by the 0.155 um offset.
+- In the step bench, ``linearize`` opened a new plot, so the unit capacitance and the reference read before
+  it were out of scope and ngspice stopped with 'RHS invalid'. The bench now linearizes first.
+- The first refit of the series capacitor kept the schematic's 2.067 um, which gave steps 3.3 % to 4.0 %
+  large on the extraction, because node a carries 10 fF to vss and 35 fF to its own bit plates. It is
+  1.985 um now (within 0.2 % at every corner).
+
 Main and calibration DACs
 -------------------------
 
@@ -183,6 +226,11 @@ Benches
   (``make decision``), because Comp1's systematic trip point lies 0.05 mV to 0.09 mV from zero (the model
   bench's ``comp1_offset`` deck). From 0.1 mV up both signs decide, in at most 14.6 ns at slow. The offset
   shows only as converter offset.
+- ngspice's ``show c : capacitance`` cuts device names at 21 characters, so it cannot list the
+  extracted arrays' MIM units for the residual measurement. The ``residual`` bench now writes its deck and
+  prints each capacitor by name, from the netlist that signoff simulates.
+- The model bench kept its capacitor file in a variable named ``capacitors``, which hid the module of that
+  name, and it stopped with an AttributeError. The file is ``capacitor_file``.
 
 Flow
 ----

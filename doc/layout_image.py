@@ -1,4 +1,4 @@
-"""Layout pictures of the drawn comparator core."""
+"""Layout pictures of the drawn cells."""
 
 import argparse
 import os
@@ -9,7 +9,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ("comp1", "comp2", "vcm_switch")
+CELLS = ("comp1", "comp2", "vcm_switch", "cdac", "caldac", "bootsw")
 
 
 def layer_properties():
