@@ -131,12 +131,12 @@ Bootstrapped switch
 Main DAC layout
 ---------------
 
-- Node X carries 16.7 fF of extracted capacitance besides its MIM units, against the plan's 5 fF. Each unit
-  on X has about 0.2 fF of fringe from its top plate to its own bottom plate (0.19 and 0.21 fF on the single
-  units 9 and 0), which Magic extracts apart from the MIM, so the 45 units on X give about 9 fF before any
-  wire. Single-via contacts and two short metal4 lines in the row gaps, in place of risers and a bus, left
-  16.7 fF. The LSB group's weight still holds within 0.05 LSB at every corner, because the fringe on the
-  LSB units and on the ground units largely cancel, and the row stays in ``signoff/pending``.
+- Node X carries 16.7 fF of extracted capacitance besides its MIM units, against the plan's 5 fF, and 12.4 fF
+  of it is to vss. Single-via contacts and two short metal4 lines in the row gaps, in place of risers and a
+  bus, left 16.7 fF. An isolated unit drawn the same way carries only 0.06 fF from its top plate to its own
+  bottom plate and 0.04 fF to the substrate, so most of it is the wiring of X. The LSB group's weight still
+  holds within 0.05 LSB at every corner, because the fringe on the LSB units and on the ground units largely
+  cancel, and the row stays in ``signoff/pending``.
 - An inner dummy had no via from its top plate to its own plate, and LVS reported an extra MIM. A via3 on
   its tab ties it.
 - The dummy frame was left on its own net. LVS passed, because it drops shorted dummies, but the extraction
