@@ -75,9 +75,9 @@ xc0_0 x b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc9_0 x b9 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * bridge
-xcb_0 top x sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcb_1 top x sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-xcb_2 top x sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb_0 x top sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb_1 x top sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb_2 x top sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * x to ground, 45 Cu at x in all with the LSB sub-array and the parasitic of x
 xcg_0 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2

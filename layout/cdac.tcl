@@ -154,13 +154,9 @@ for {set r 0} {$r <= 3} {incr r} {
         } else {
             unit_plate $x $y
         }
-        if {$c < 8 || $net eq "B"} {
+        if {$c < 8} {
             # Top plate contact on the riser side
-            if {$c < 8} {
-                set left [expr {$c % 2 == 0}]
-            } else {
-                set left 1
-            }
+            set left [expr {$c % 2 == 0}]
             set cx [expr {$left ? $x + 0.24 : $x + 1.76}]
             if {$net ne "D"} {
                 unit_contact $cx [expr {$y + 1.0}]
@@ -180,20 +176,24 @@ for {set r 0} {$r <= 3} {incr r} {
     }
 }
 
-# Bridge plates on X, through a tab into the spine gap
+# Bridge bottom plates on the top plate, through a tab and via3 to the riser beside them
+# The bridge has its capm on X, so that its metal3 plate, whose parasitic to the substrate is about
+# 0.5 fF, loads the top plate instead of X. Each tab faces a gap without a spine.
+set bridge_riser [gap_x 7]
+set bridge_tab_ys {}
+set bridge_tab_x [expr {[ux 8] + 0.35}]
 foreach r $bridge_rows {
-    set side [dict get {0 up 1 down 2 up} $r]
-    set x [expr {[ux 8] + 1.7}]
     set y [uy $r]
-    if {$side eq "up"} {
-        paint_box m3 [expr {$x - 0.25}] [expr {$y + 2.0}] [expr {$x + 0.25}] [expr {$y + 2.53}]
-        paint_via3 $x [expr {$y + 2.28}]
-        lappend x_contacts [list $x [expr {$y + 2.28}] up 0.5]
+    if {$r == 1} {
+        set ty [expr {$y + 2.28}]
+        paint_box m3 [expr {$bridge_tab_x - 0.25}] [expr {$y + 2.0}] [expr {$bridge_tab_x + 0.25}] [expr {$y + 2.53}]
     } else {
-        paint_box m3 [expr {$x - 0.25}] [expr {$y - 0.53}] [expr {$x + 0.25}] $y
-        paint_via3 $x [expr {$y - 0.28}]
-        lappend x_contacts [list $x [expr {$y - 0.28}] down 0.5]
+        set ty [expr {$y - 0.28}]
+        paint_box m3 [expr {$bridge_tab_x - 0.25}] [expr {$y - 0.53}] [expr {$bridge_tab_x + 0.25}] $y
     }
+    paint_via3 $bridge_tab_x $ty
+    paint_wire m4 0.33 $bridge_tab_x $ty $bridge_riser $ty
+    lappend bridge_tab_ys $ty
 }
 
 # The dummy inside the centroid ties its capm to its own tab
@@ -278,7 +278,11 @@ set risers {-1 1 3 5 7}
 set bus_y [expr {[uy 3] + 2.95}]
 foreach g $risers {
     set rx [gap_x $g]
-    paint_wire m4 0.33 $rx [expr {[uy 0] + 1.0}] $rx $bus_y
+    set riser_y1 [expr {[uy 0] + 1.0}]
+    if {$g == 7} {
+        set riser_y1 [tcl::mathfunc::min $riser_y1 {*}$bridge_tab_ys]
+    }
+    paint_wire m4 0.33 $rx $riser_y1 $rx $bus_y
 }
 paint_wire m4 0.33 [gap_x -1] $bus_y [gap_x 7] $bus_y
 foreach contact $top_contacts {
@@ -296,7 +300,7 @@ set spine_high [expr {[uy 2] + 2.95}]
 set spine_x1 [expr {[ux 8] + $trim_length / 2.0}]
 set join_x [gap_x 19]
 paint_wire m4 0.33 $spine_x1 $spine_high $join_x $spine_high
-paint_wire m4 0.33 [expr {[ux 8] + 1.7}] $spine_low $join_x $spine_low
+paint_wire m4 0.33 [expr {[ux 8] + 1.0}] $spine_low $join_x $spine_low
 paint_wire m4 0.33 $join_x $spine_low $join_x $spine_high
 foreach contact $x_contacts {
     lassign $contact cx cy side width
