@@ -299,13 +299,14 @@ set spine_low [expr {[uy 0] + 2.95}]
 set spine_high [expr {[uy 2] + 2.95}]
 set spine_x1 [expr {[ux 8] + $trim_length / 2.0}]
 set join_x [gap_x 19]
-paint_wire m4 0.33 $spine_x1 $spine_high $join_x $spine_high
-paint_wire m4 0.33 [expr {[ux 8] + 1.0}] $spine_low $join_x $spine_low
-paint_wire m4 0.33 $join_x $spine_low $join_x $spine_high
+set x_width 0.3
+paint_wire m4 $x_width $spine_x1 $spine_high $join_x $spine_high
+paint_wire m4 $x_width [expr {[ux 8] + 1.0}] $spine_low $join_x $spine_low
+paint_wire m4 $x_width $join_x $spine_low $join_x $spine_high
 foreach contact $x_contacts {
-    lassign $contact cx cy side width
+    lassign $contact cx cy
     set sy [expr {$cy < [uy 2] ? $spine_low : $spine_high}]
-    paint_wire m4 [expr {$width eq "" ? 0.33 : $width}] $cx $cy $cx $sy
+    paint_wire m4 $x_width $cx $cy $cx $sy
 }
 set exit_y [expr {[uy 1] + 2.95}]
 
@@ -498,7 +499,7 @@ set res_top [expr {$exit_y - 0.25}]
 lassign [fet xxres nfet_01v8 0.42 1 $res_x $res_top] xd xs xc gy
 paint_wire m1 0.23 $xd $res_top $xd $exit_y
 paint_stack $xd $exit_y 1 4
-paint_wire m4 0.33 $join_x $exit_y $xd $exit_y
+paint_wire m4 $x_width $join_x $exit_y $xd $exit_y
 paint_label x m4 $xd $exit_y 29
 
 set xrsti_x [expr {$x0 + 4.45}]
