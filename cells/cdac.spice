@@ -74,7 +74,7 @@ xc1_1 x b1 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc0_0 x b0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xc9_0 x b9 sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* bridge
+* bridge, capm on x, so that the metal3 plate's parasitic loads the top plate and not x
 xcb_0 x top sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcb_1 x top sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcb_2 x top sky130_fd_pr__cap_mim_m3_1 w=2 l=2
@@ -108,9 +108,9 @@ xcg_24 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcg_25 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcg_26 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcg_27 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* The trim balances the LSB group's weight error at slow against fast with node X as extracted.
-* It is the kit's smallest MIM, so X cannot take more parasitic than the drawn array has.
-xcgt x vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* The trim balances the LSB group's weight error at slow against fast with node X as extracted
+* (15.0 fF besides its MIMs). Any change to the X wiring moves the balance, so refit the trim with it.
+xcgt x vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
 
 * control inverters
 xtrk_p trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

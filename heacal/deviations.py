@@ -22,8 +22,8 @@ UNIT_W_UM = 2.0
 UNIT_L_UM = 2.0
 
 # Trim MIM from node X to ground, as drawn in the cdac schematic
-TRIM_W_UM = 1.0
-TRIM_L_UM = 1.0
+TRIM_W_UM = 1.25
+TRIM_L_UM = 1.25
 
 SEED = 1
 HALVES = ("p", "n")

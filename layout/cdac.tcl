@@ -12,7 +12,7 @@ load cdac
 # has a 0.53 um tab below it for its via2, which sets the row pitch.
 set px 3.5
 set py 3.9
-set trim_length 1.0
+set trim_size 1.25
 
 # Array contents, rows from the bottom, columns 0 to 19 (MSB centroid 0 to 7, node X block 8 to 19)
 # Capacitors 8 to 5 are point-symmetric about the centre of columns 0 to 7; D is a dummy on vss.
@@ -148,9 +148,9 @@ for {set r 0} {$r <= 3} {incr r} {
         set x [ux $c]
         set y [uy $r]
         if {$net eq "T"} {
-            unit_plate $x $y $trim_length 1.0
-            unit_contact [expr {$x + $trim_length / 2.0}] [expr {$y + 0.24}]
-            lappend x_contacts [list [expr {$x + $trim_length / 2.0}] [expr {$y + 0.24}] down]
+            unit_plate $x $y $trim_size $trim_size
+            unit_contact [expr {$x + $trim_size / 2.0}] [expr {$y + 0.24}]
+            lappend x_contacts [list [expr {$x + $trim_size / 2.0}] [expr {$y + 0.24}] down]
         } else {
             unit_plate $x $y
         }
@@ -231,7 +231,7 @@ foreach unit $units {
     set x [ux $c]
     set y [uy $r]
     if {$net eq "T"} {
-        set dx [expr {$trim_length - 0.3}]
+        set dx [expr {$trim_size - 0.3}]
     } else {
         set dx [expr {$left ? 1.7 : 0.3}]
     }
@@ -297,7 +297,7 @@ paint_label top m4 $top_x [expr {$ring_y2 + 0.4}] 0
 # Node X spines in two row gaps, joined beyond the last column
 set spine_low [expr {[uy 0] + 2.95}]
 set spine_high [expr {[uy 2] + 2.95}]
-set spine_x1 [expr {[ux 8] + $trim_length / 2.0}]
+set spine_x1 [expr {[ux 8] + $trim_size / 2.0}]
 set join_x [gap_x 19]
 set x_width 0.3
 paint_wire m4 $x_width $spine_x1 $spine_high $join_x $spine_high
