@@ -131,20 +131,30 @@ Bootstrapped switch
 Main DAC layout
 ---------------
 
-- Node X carries 16.7 fF of extracted capacitance besides its MIM units, against the plan's 5 fF, and 12.4 fF
-  of it is to vss. Single-via contacts and two short metal4 lines in the row gaps, in place of risers and a
-  bus, left 16.7 fF. An isolated unit drawn the same way carries only 0.06 fF from its top plate to its own
-  bottom plate and 0.04 fF to the substrate, so most of it is the wiring of X. The LSB group's weight still
-  holds within 0.05 LSB at every corner, because the fringe on the LSB units and on the ground units largely
-  cancel, and the row stays in ``signoff/pending``.
+- Node X carried 16.7 fF of extracted capacitance besides its MIM units, against the plan's 5 fF, and 12.4 fF
+  of it was to vss. Magic gives the capm no parasitic of its own but sees the bottom plate's metal3 under it,
+  so a metal4 line on X costs 0.075 fF/um over open substrate and about 0.1 fF/um in a row gap, and as much
+  over a plate as beside one. The three bridge units also put their metal3 plates on X, about 0.5 fF each to
+  the substrate. With the bridge turned, the contact pads and the reset come to 4.2 fF, the spines to
+  8.3 fF, the stubs to 2.8 fF and the join and the exit to the reset to 1.2 fF.
+- Turning the bridge so that its capm is on X and its metal3 plate on the top plate, with a via3 from a tab to
+  the riser beside it, took X to 15.2 fF. Drawing every line of X at 0.3 um, the kit's narrowest metal4, took
+  it to 15.0 fF, and the trim is refitted to 1.25 um. The row stays in ``signoff/pending``, because the
+  48 units with their capm on X, at a 3.5 um pitch, need about 80 um of metal4 between them at the least,
+  which puts the floor near 10 fF in Magic's extraction.
+- Joining the two spines through the capm of two units, with a short strap across one row gap in place of
+  the join line, gave 14.8 fF. The LEF check then failed, because Magic writes the pin of X over both spines
+  while the check sees them on separate pieces of metal4. The join line was kept.
+- Running the spines on metal5 gave 22.8 fF. The 1.6 um wide line and its via4 pads add far more than the
+  lower coupling of metal5 saves.
 - An inner dummy had no via from its top plate to its own plate, and LVS reported an extra MIM. A via3 on
   its tab ties it.
 - The dummy frame was left on its own net. LVS passed, because it drops shorted dummies, but the extraction
   put 1 fF from it to X. A via stack now takes it to vss.
 - The kit's KLayout deck refuses metal1 or metal2 edges under a MIM, so every wire keeps out of the unit
   footprints: metal2 jogs in the row gaps, metal1 in the column gaps.
-- 1 um x 1 um is the kit's smallest MIM, so the refitted trim cannot be shorter. The balance point of the
-  weight over the corners needed about 0.975 um, which leaves 0.01 LSB.
+- With 16.7 fF on X the balance point of the trim was about 0.975 um, below the kit's smallest MIM of 1 um.
+  The lighter node X moved it to 1.25 um, where slow and fast are within 0.002 LSB of each other.
 
 Calibration DAC layout
 ----------------------
