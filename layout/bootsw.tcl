@@ -11,14 +11,17 @@ cellname rename (UNNAMED) bootsw
 load bootsw
 
 # Devices in one row, left to right: name, generator, w, l, left diffusion, gate, right diffusion, bulk.
-# The trk inverter and the discharge come first, then the kick, the gp and pass devices on top,
+# The trk inverter, its load and the discharge come first, then the kick, the gp and pass devices on top,
 # the top-plate charger, and the main switch beside the boost capacitor. Each p-device has its own
 # n-well and guard ring, so the wells on vdd, top and gp stay apart.
 set devices {
     xinv_p   pfet_01v8     0.84 0.15 vdd  trk  trkb vdd
     xinv_n   nfet_01v8     0.42 0.15 vss  trk  trkb vss
-    xdis_n   nfet_01v8     0.42 0.15 vss  trkb dis  vss
-    xdis_c   nfet_01v8_lvt 4    0.15 dis  vdd  vg   vss
+    xtrkb_c  nfet_01v8     4    1.25 vss  trkb vss  vss
+    xdis_n   nfet_01v8     1.26 0.15 vss  trkb dis  vss
+    xdis_c1  nfet_01v8_lvt 4    0.15 dis  vdd  vg   vss
+    xdis_c2  nfet_01v8_lvt 4    0.15 dis  vdd  vg   vss
+    xdis_c3  nfet_01v8_lvt 4    0.15 dis  vdd  vg   vss
     xbot_n   nfet_01v8     0.84 0.15 vss  trkb bot  vss
     xgp_kick pfet_01v8_lvt 0.84 0.35 bot  trkb gp   gp
     xgp_on   nfet_01v8_lvt 0.42 0.15 bot  vg   gp   vss
