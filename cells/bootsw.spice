@@ -7,7 +7,7 @@ xinv_n trkb trk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 
 * trkb load
 * The gate area on trkb slows its edges against the inverter's own gate-drain coupling, which lifted
-* trkb up to 50 mV above vdd when trk rose and let the kick's drain couple it up when trk fell.
+* trkb 30 to 57 mV above vdd when trk rose and let the kick's drain couple it up when trk fell.
 xtrkb_c vss trkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * main switch
@@ -26,7 +26,7 @@ xtop_p vdd vg top top sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 xdis_c1 vg vdd dis vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low vth, so dis sits high at ss
 xdis_c2 vg vdd dis vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdis_c3 vg vdd dis vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdis_n dis trkb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ holds vg within 15 mV of ground when the bottom plates move
+xdis_n dis trkb vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ three times the first width, so vg moves less when the bottom plates move
 
 * lift the capacitor onto the input while on
 xin_n vin vg bot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -122,8 +122,25 @@ Bootstrapped switch
   ``xin_n`` conducts and ``gp`` followed it below ground. Its source and body are now on ``top``.
 - A slower fall of ``trkb`` (``xinv_n`` and ``xdis_n`` at L = 0.5 um and 1 um) lowered the stress at slow but
   pushed ``dis`` to 1.72 V at fast. It was reverted. The three recorded attempts left 49 to 144 mV, 63 to
-  117 mV and 61 to 109 mV over VDD on the schematic (the last is kept), and the extracted switch is 93 to
-  112 mV over VDD for up to 4 ns at the edges of ``trk``, which stays listed in ``signoff/pending``.
+  117 mV and 61 to 109 mV over VDD on the schematic, and the extracted switch was 93 to 112 mV over VDD
+  for up to 4 ns at the edges of ``trk``.
+- The worst pair of the extracted switch was the kick's drain to gate, 1.608 V at tt. When ``trk`` fell,
+  ``trkb`` reached vdd within 0.3 ns while ``gp`` still floated near ground and was coupled 0.1 V below it by
+  the falling ``vg``. A MOS capacitor of 4/1.25 um on ``trkb`` slows both of its edges, which also halves
+  the inverter's own overshoot above vdd when ``trk`` rises. This left 43, 64 and 31 mV over VDD on the
+  schematic at tt, slow and fast, with ``vg`` pushed 15 to 25 mV below ground when the bottom plates move.
+- A discharge switch of 1.26 um in place of 0.42 um holds ``vg`` closer to ground, but the cascode above it,
+  now only three times as strong, saw 1.50 V from drain to source at slow when ``trk`` fell with 1 V at the
+  input (101 mV over). The cascode is three 4 um lvt devices in parallel, ten times the switch again.
+- With both changes the schematic is 15.0, 15.9 and 12.9 mV over VDD at tt, slow and fast, and the extracted
+  switch 46.2, 46.6 and 34.5 mV. Ron*C rose from 0.42, 0.69 and 0.30 ns to 0.47, 0.81 and 0.32 ns, because
+  the cascode's drain adds to ``vg``, and the off-leakage at fast is unchanged at 12.2 pA. The remaining pairs
+  are ``top`` to ``vg`` and vdd to ``dis`` about 1 ns after ``trk`` rises. The kick pulls ``gp`` down before
+  the pass device conducts, so ``gp``'s charge lifts the floating bottom plate and ``top`` by 20 to 40 mV and
+  its fall couples ``vg`` 25 mV below ground. The row stays listed in ``signoff/pending``.
+- Two other changes were tried and dropped. A hold pull-up of L = 0.35 um let the kick lose at slow, and
+  Ron*C at slow grew to 2.75 ns. A separate, slow-rising inverter for the kick's gate left that node so
+  lightly loaded that the kick coupled it 0.37 V below ground when ``trk`` fell.
 - The first layout broke the minimum metal1 area at the generator's unused gate pads, and metal3 tracks came
   within 1.34 um of the boost capacitor's capm. The pads were grown and the capacitor moved away, so only
   the ``bot`` track reaches it.
