@@ -114,7 +114,6 @@ Bootstrapped switch
   1.8 uA of off-leakage at fast. The stronger discharge was restored.
 - The first bench left the top plates floating and the bottom plates dragged them below ground. The bench
   now holds them with the real ``vcm_switch``.
-
 - On the stress bench over whole frames, the discharge cascode saw 1.75 to 1.79 V from drain to source
   when ``trk`` fell, because ``xdis_n`` pulled ``dis`` down faster than ``vg`` and the boost capacitor
   could discharge. The cascode is now an lvt device ten times as strong as ``xdis_n`` (1.51 V at slow).
