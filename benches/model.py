@@ -131,7 +131,7 @@ def ramp_deck(env):
     """The bootstrapped switch and one DAC half tracking a ramp, for the lag of the MSB bottom plate."""
     levels = "\n".join(
         f"meas tran lag_{k} find lag when v(source)={level}" for k, level in enumerate(LAG_LEVELS_V))
-    start = 100.0
+    start = 450.0
     return f"""* Heacal model bench, input tracking, written by benches/model.py
 {includes(env)}
 .options method=gear reltol=1e-5 vntol=1e-7
@@ -145,11 +145,12 @@ rreference reference vref 10
 vcommon common 0 {{vcm}}
 rcommon common vcm 10
 
-* input ramp through 100 ohm while tracking, which starts at 50 ns
+* input ramp through 100 ohm while tracking, which starts at 400 ns
+* Hold first for 400 ns, so that the boost capacitor charges as it does between conversions.
 vsource source 0 pwl(0 {RAMP_START_V} {start}n {RAMP_START_V} {start + RAMP_NS}n {RAMP_STOP_V})
 rsource source vin 100
 vzero zero 0 0
-vtrk trk 0 pwl(0 0 50n 0 50.5n {{vdd}})
+vtrk trk 0 pwl(0 0 400n 0 400.5n {{vdd}})
 
 xboot vin bus vg trk vdd 0 bootsw
 xcdac top vref vcm 0 vdd vg bus trk vdd {' '.join(['zero'] * 20)} x {' '.join(f'b{k}' for k in range(9, -1, -1))} cdac

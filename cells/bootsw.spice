@@ -14,7 +14,7 @@ xtrkb_c vss trkb vss vss sky130_fd_pr__nfet_01v8 w=4 l=1.25 ad=1.16 as=1.16 pd=8
 xsw vin vg bus vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.35 as=0.35 pd=2.98 ps=2.98 $ 1.8k at ss with the array switch, 12 pA off at ff
 
 * boost capacitor, top plate on the boosted side
-xcboot top bot sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.9 of vdd across vg with the array switches
+xcboot top bot sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.9 of vdd across vg at slow and 1.3 V, with the extracted vg, its cascodes and the array switches
 
 * charge the capacitor while off
 xbot_n bot trkb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

@@ -140,6 +140,16 @@ Bootstrapped switch
 - Two other changes were tried and dropped. A hold pull-up of L = 0.35 um let the kick lose at slow, and
   Ron*C at slow grew to 2.75 ns. A separate, slow-rising inverter for the kick's gate left that node so
   lightly loaded that the kick coupled it 0.37 V below ground when ``trk`` fell.
+- Extracted, the 12 um boost capacitor (about 0.3 pF) left ``vg`` only 0.77 of VDD above a 1 V input at
+  slow and 1.3 V, against 0.89 on the first schematic, because the stronger discharge cascodes, the array
+  switches and the wiring put about 90 fF on ``vg`` and ``top``. The model bench's tracking lag at 1 V
+  input rose from 1.7 ns to 6.6 ns, and ``cal_low_supply`` read 1.59 LSB at -0.94 V in a whole run of the
+  earlier switch. The capacitor is 20 um now (0.90 of VDD extracted, 1.71 ns at 1.3 V and 1.32 ns at
+  1.4 V). The higher boost takes the discharge cascode's drain to source 106 mV over VDD at slow, where it
+  was 47 mV.
+- The model bench's tracking deck held for only 40 ns after power-up before it tracked, which does not
+  charge the 20 um boost capacitor at slow and 1.3 V, and the lag at 0 V came out negative. It now holds
+  for 400 ns, as the converter holds for more than 1 us between conversions.
 - The first layout broke the minimum metal1 area at the generator's unused gate pads, and metal3 tracks came
   within 1.34 um of the boost capacitor's capm. The pads were grown and the capacitor moved away, so only
   the ``bot`` track reaches it.

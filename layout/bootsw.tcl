@@ -105,10 +105,12 @@ set row_end [expr {$x + $previous}]
 
 # Boost capacitor to the right of the main switch, bottom plate (metal3) on the bot track
 # Only the bot track may come near the plates, because unrelated metal3 must stay 1.34 um from capm.
-set cap_x [expr {$row_end + 2.0 + 6.93}]
-set cap_y 6.5
-place_device xcboot $cap_x $cap_y sky130::sky130_fd_pr__cap_mim_m3_1 w 12 l 12
-set plate_left [expr {$cap_x - 6.93}]
+set cap_size 20
+set cap_half [expr {$cap_size / 2.0}]
+set cap_x [expr {$row_end + 2.0 + $cap_half + 0.93}]
+set cap_y [expr {0.5 + $cap_half}]
+place_device xcboot $cap_x $cap_y sky130::sky130_fd_pr__cap_mim_m3_1 w $cap_size l $cap_size
+set plate_left [expr {$cap_x - $cap_half - 0.93}]
 
 # Run each net's pins up on metal2 to its track, and the tracks along on metal3
 foreach net $nets {
@@ -132,7 +134,7 @@ foreach net $nets {
 
 # Join the top track to the capacitor's metal4 plate
 paint_via3 [expr {$plate_left - 1.5}] $track(top)
-paint_wire m4 0.5 [expr {$plate_left - 1.5}] $track(top) [expr {$cap_x - 6.2}] $track(top)
+paint_wire m4 0.5 [expr {$plate_left - 1.5}] $track(top) [expr {$cap_x - $cap_half - 0.2}] $track(top)
 
 # Join the guard rings of the n-devices on one metal1 rail
 paint_wire m1 0.4 -0.2 $rail_y [expr {$row_end + 0.2}] $rail_y
