@@ -235,8 +235,10 @@ by measuring the controller's power from its own switching.
    * - RV-4
      - Edges put up to 74 mV more than VDD across a ``bootsw`` device.
      - minor
-     - The discharge cascode is stronger and the ``gp`` pull-up sits on ``top``. Three attempts left 49 to
-       144 mV over VDD on the schematic and 93 to 112 mV on the extracted switch, so the budget is not met.
+     - The discharge cascode is stronger, the ``gp`` pull-up sits on ``top`` and ``trkb`` carries a MOS
+       capacitor that slows its edges. Six recorded attempts brought the extracted switch from 93 to 112 mV
+       over VDD down to 35 to 47 mV, and the 20 um boost capacitor that tracking at 1.3 V needs raised the
+       slow figure to 106 mV, so the budget is not met.
      - Row ``bootsw_stress`` on the extracted ``bootsw`` alone, listed in ``signoff/pending``
    * - RV-5
      - ``dc`` and ``model`` each carried an ngspice runner and ``environment()``, and the three core
