@@ -470,34 +470,60 @@ the converter's power.
 Area
 ----
 
+Every analog block is drawn. The areas are the cells' bounding boxes as sign-off reports them
+(``signoff/core.toml``), from the run named under Performance.
+
 .. list-table::
    :header-rows: 1
 
    * - Part
-     - Area (um2)
-     - Source
+     - Instances
+     - Area of one (um2)
+     - Area in all (um2)
+   * - Main DAC half (``cdac``)
+     - 2
+     - 5,113
+     - 10,225
+   * - Calibration DAC half (``caldac``)
+     - 2
+     - 1,829
+     - 3,658
+   * - Bootstrapped switch (``bootsw``)
+     - 2
+     - 1,908
+     - 3,816
    * - Comp1
-     - 276 (15.4 um x 17.95 um)
-     - drawn, from sign-off
+     - 1
+     - 276
+     - 276
    * - Comp2
-     - 6,482 (60.3 um x 107.5 um)
-     - drawn, from sign-off
-   * - S1 and S2
-     - 56 (6.32 um x 8.86 um)
-     - drawn, from sign-off
-   * - Main DAC, both halves
-     - about 4,030
-     - estimated, 158 MIMs of 2 um and two trims at the generator's 5.06 um pitch
-   * - Calibration DAC, both halves
-     - about 4,240
-     - estimated, 254 MIMs of 1 um and two series MIMs at a 4.06 um pitch
+     - 1
+     - 6,482
+     - 6,482
+   * - S1 and S2 (``vcm_switch``)
+     - 1
+     - 56
+     - 56
+   * - Analog blocks
+     -
+     -
+     - 24,513
    * - Controller
+     - 1
      - 21,732 of cells
      - the flow, at 48 % utilisation
 
-The DAC estimates count the MIM array alone, at the pitch at which Magic's device generator places
-2 um units (the same 3.06 um space is taken for the 1 um units). The DACs' switches and drivers and the
-bootstrapped switches are not drawn and are not included. The drawn core is shown below.
+There is no top-level layout, so the sum leaves out the wiring between the blocks and the space that a
+floorplan adds. The layouts are shown below.
+
+.. image:: cdac_layout.png
+   :alt: Layout of one main DAC half
+
+.. image:: caldac_layout.png
+   :alt: Layout of one calibration DAC half
+
+.. image:: bootsw_layout.png
+   :alt: Layout of the bootstrapped switch
 
 .. image:: comp2_layout.png
    :alt: Layout of Comp2
@@ -511,6 +537,14 @@ bootstrapped switches are not drawn and are not included. The drawn core is show
 Open items
 ----------
 
-The bootstrapped switch puts up to 74 mV more than vdd across a device for about 2 ns on its edges (1.574 V
-at tt, 1.671 V at fast). The levels stay below the 1.8 V rating of the kit's devices, but the plan's budget of
-no more than vdd is missed, and the item is listed in ``signoff/pending``.
+Two budgets of the plan are missed after recorded attempts, and both are listed in ``signoff/pending``.
+
+- The bootstrapped switch puts up to 106 mV more than VDD across a device for a few ns at the edges of
+  ``trk`` (1.546 V at tt, 1.506 V at slow, 1.635 V at fast, extracted). The levels stay below the 1.8 V rating
+  of the kit's devices.
+- Node X of the main DAC carries 15.0 fF of extracted capacitance besides its MIM units, against the plan's
+  5 fF. The weight of the LSB group against capacitor 4, which that budget protects, stays within 0.031 LSB
+  at every corner.
+
+The controller's power from its own switching, recalibration on request, standby and lower sample rates
+are not built yet.

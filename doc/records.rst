@@ -182,25 +182,35 @@ Code error over every code
 
 ``make linearity`` runs the model bench at tt and 1.5 V with ``HEACAL_LINEARITY`` set. After calibration
 with noise on, it converts a ramp of 1/64 LSB steps with noise off and writes the DNL and INL of every code
-to ``build/records/linearity.csv``. On the working tree after commit f724664 (model, parameters from the
-block simulations at tt):
+to ``build/records/linearity.csv``. The model takes its capacitances and k from the arrays that its block
+simulations run, so the record follows the netlist that signoff gives them. It was run on commit ba9beba,
+with every block extracted, and on commit 5df2f75, with the DACs and the bootstrapped switches still
+schematics with estimated wire loads (model, parameters from the block simulations at tt):
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Value
-     - Where
+     - Extracted (ba9beba)
+     - Schematic (5df2f75)
    * - Largest DNL
-     - 0.266 LSB
-     - codes 128 and 895
+     - 0.219 LSB (codes 128, 320, 383, 639)
+     - 0.266 LSB (codes 128 and 895)
    * - Largest INL
-     - 0.246 LSB
-     - code 637
+     - 0.241 LSB (code 451)
+     - 0.246 LSB (code 637)
+   * - DNL at the carries of capacitor 4 (codes 32k + 16, either side), largest
+     - 0.015 LSB
+     - 0.015 LSB
+   * - DNL at the carries of capacitor 4, mean
+     - -0.008 LSB
+     - -0.003 LSB
 
-The ramp was monotonic. The largest DNL lies next to the carries of capacitors 8 and 7, where the
+Both ramps were monotonic. The largest DNL lies next to the carries of capacitors 8 and 7, where the
 leftover of the planted residual and the rounding of the correction add up. At the carries of capacitor 4,
-which calibration does not measure, the DNL is at most 0.05 LSB with this set.
+which calibration does not measure, no code is wider or narrower than one step of the ramp (1/64 LSB) in
+either netlist. The extracted array moves the mean there by 0.005 LSB, which is the LSB group's weight
+error that ``cdac_weight_error`` bounds on the cell alone.
 
 SNDR over the supply
 --------------------

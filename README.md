@@ -38,35 +38,38 @@ with its reason.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean
-clone of commit 4c00935 (22 December 2026), with an empty HOME. The comparator core (Comp1, Comp2, S1 and
-S2) is simulated from its extracted layout. The DAC arrays, the calibration DACs and the bootstrapped
-switches are schematics with estimated wire loads, so every row that runs the whole converter mixes the
-two. The model rows come from `heacal/model.py` with its parameters from block simulations at the same
+clone of commit ba9beba (22 December 2026), with an empty HOME. Every analog block is simulated from its
+extracted layout, and only the wiring between the blocks is estimated. The model rows come from
+`heacal/model.py` with its parameters from block simulations of the same extracted blocks at the same
 corner. Worst is the worst over the corners that the row names, and over every mismatch sample where it
-has them. That run took 16 minutes 23 s on 8 cores and 100 CPU minutes in all, and both configurations
-ended in SIGNOFF PASS.
+has them. That run took 33 minutes 30 s on 8 cores, about 190 CPU minutes in all. `signoff/heacal.toml`
+ended in SIGNOFF PASS and `signoff/core.toml` in SIGNOFF OPEN, with two of the plan's budgets unmet and
+listed in `signoff/pending`.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| sndr: SNDR after calibration, 245 kHz at -0.5 dBFS (model) | at least 56 dB | 58.89 dB | fast (tt 59.77, slow 60.32) | met |
+| sndr: SNDR after calibration, 245 kHz at -0.5 dBFS (model) | at least 56 dB | 58.81 dB | fast (tt 59.71, slow 60.15) | met |
 | dc_error_typical: code error of eight DC inputs after calibration, tt | at most 1.5 LSB | 0.28 LSB | tt | met |
 | dc_error: the same at every corner | at most 1.5 LSB | 0.28 LSB | tt and fast (slow 0.08) | met |
-| residual: MSB and MSB-1 residual codes against the capacitors, 10 mismatch runs | at most 0.5 LSB | 0.041 LSB | slow, sample 8 | met |
-| comp2_offset: Comp2 offset after cancellation, 30 mismatch runs, extracted | within +/-1 mV, mean and 3 sigma | -0.72 mV | slow | met |
-| comp1_delay: Comp1 decision time for 1 mV, extracted | at most 15 ns | 11.63 ns | slow | met |
-| comp1_noise: Comp1 input noise, an estimate from .noise, extracted | at most 0.6 mV rms | 0.325 mV | fast | met |
-| supply_current: vdd, vref and vcm at 500 kS/s after calibration, Comp2 off | at most 8 uA | 1.64 uA | tt | met |
-| model_agreement: model against transistors on the eight inputs | at most 0.5 LSB | 0.148 LSB | slow (tt 0.028, fast 0.129) | met |
-| sfdr (stretch, model) | at least 72 dB | 78.56 dB | fast (tt 79.05, slow 80.58) | met |
-| cal_low_supply (stretch): dc at 1.3 V | at most 1.5 LSB | 1.03 LSB | slow at 1.3 V | met |
+| residual: MSB and MSB-1 residual codes against the capacitors, 10 mismatch runs | at most 0.5 LSB | 0.063 LSB | slow, sample 9 | met |
+| comp2_offset: Comp2 offset after cancellation, 30 mismatch runs | within +/-1 mV, mean and 3 sigma | -0.72 mV | slow | met |
+| comp1_delay: Comp1 decision time for 1 mV | at most 15 ns | 11.63 ns | slow | met |
+| comp1_noise: Comp1 input noise, an estimate from .noise | at most 0.6 mV rms | 0.325 mV | fast | met |
+| supply_current: vdd, vref and vcm at 500 kS/s after calibration, Comp2 off | at most 8 uA | 2.14 uA | tt | met |
+| model_agreement: model against transistors on the eight inputs | at most 0.5 LSB | 0.093 LSB | tt (slow 0.066, fast 0.086) | met |
+| sfdr (stretch, model) | at least 72 dB | 77.40 dB | tt (slow 79.90, fast 78.35) | met |
+| cal_low_supply (stretch): dc at 1.3 V | at most 1.5 LSB | 1.59 LSB | slow at 1.3 V | missed |
 | logic_bench: failed checks of the controller's cocotb bench | 0 | 0 of 790 | RTL in Icarus | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | RTL in Icarus, 24 reset points | met |
 | flow_setup_slow, flow_hold_slow: ss_n40C_1v40, 5 % derate | at least 0 ns | 15.08 ns, 0.647 ns | routed, parasitics extracted | met |
 | flow_setup_fast, flow_hold_fast: ff_n40C_1v65, 5 % derate | at least 0 ns | 19.71 ns, 0.210 ns | routed, parasitics extracted | met |
 | flow_route: violations left by the router | 0 | 0 | | met |
 
-The model's SNDR is 47.2 to 48.0 dB without calibration and 59.1 to 60.3 dB with 4 averaged repeats. The
-flow's slow slacks are the worse of ss_n40C_1v40 and ss_100C_1v40, timed one at a time.
+The model's SNDR is 48.6 to 48.9 dB without calibration and 59.1 to 60.2 dB with 4 averaged repeats. The
+flow's slow slacks are the worse of ss_n40C_1v40 and ss_100C_1v40, timed one at a time. The stretch row
+`cal_low_supply` was met at 1.03 LSB while the DACs were schematics, and it is missed with every block
+extracted. Calibration still converges at 1.3 V (read-back residuals within 0.07 LSB, no saturated search),
+but the input of -0.94 V converts 1.3 LSB high in fine error.
 
 The project adds rows of its own, from the reviews of the design:
 
@@ -74,35 +77,46 @@ The project adds rows of its own, from the reviews of the design:
 |---|---|---|---|---|
 | dc_calibrated: calibration done before the inputs | 1 | 1 | every corner | met |
 | dc_cal_saturated: searches that ended at 0 or 127 | 0 | 0 | every corner | met |
-| dc_residual_error: read-back residuals against the capacitors | at most 0.5 LSB | 0.058 LSB | fast | met |
+| dc_residual_error: read-back residuals against the capacitors | at most 0.5 LSB | 0.055 LSB | fast | met |
 | dc_over_range: +/-1.05 V give 1023 and 0 | 0 misses | 0 | every corner | met |
-| x_low, x_high: node X during conversions inside full scale | 0.06 V to 0.94 V | 0.183 V to 0.819 V | fast | met |
-| x_cal_low, x_cal_high: node X during the MSB and MSB-1 measurements | 0.06 V to 0.94 V | 0.302 V to 0.677 V | fast | met |
-| input_switch_stress: gate-to-channel voltage of the input switches | at most 1.8 V | 1.45 V | fast | met |
+| x_low, x_high: node X during conversions inside full scale | 0.06 V to 0.94 V | 0.182 V to 0.818 V | fast | met |
+| x_cal_low, x_cal_high: node X during the MSB and MSB-1 measurements | 0.06 V to 0.94 V | 0.304 V to 0.675 V | fast | met |
+| input_switch_stress: gate-to-channel voltage of the input switches | at most 1.8 V | 1.48 V | fast | met |
 | comp1_kickback: Comp1's net differential kickback onto the top plates | at most 0.16 mV | 0.00003 mV | fast | met |
-| vcm_switch_error: differential error that S1 and S2 leave after 2 us, extracted (`signoff/core.toml`) | within +/-2.1 LSB | 0.008 LSB | fast | met |
+| vcm_switch_error: differential error that S1 and S2 leave after 2 us (`signoff/core.toml`) | within +/-2.1 LSB | 0.008 LSB | fast | met |
+| cdac_weight_error: LSB group against capacitor 4, one main DAC half (`signoff/core.toml`) | within +/-0.15 LSB | -0.031 LSB | fast (tt 0.003, slow 0.029) | met |
+| cdac_x_parasitic: node X's extracted capacitance besides its MIM units (`signoff/core.toml`) | at most 5 fF | 15.0 fF | every corner | missed, pending |
+| caldac_step: mean step against 1/8 LSB, one calibration DAC half (`signoff/core.toml`) | within +/-10 % | -0.19 % | slow (tt -0.05, fast 0.13) | met |
+| caldac_monotonic: code steps of the wrong sign over 128 codes (`signoff/core.toml`) | 0 | 0 | every corner | met |
+| bootsw_stress: VDD less the largest voltage across a device (`signoff/core.toml`) | at least 0 mV | -106 mV | slow (tt -46, fast -35) | missed, pending |
 
-`signoff/core.toml` runs DRC (the kit's KLayout deck and Magic's full rules) and LVS on all three cells,
-`comp1_delay` and `comp2_offset` on the extracted layout, and its two planted faults. `signoff/heacal.toml`
-runs the converter's rows and its two planted faults (a bridge of two units, which takes the model's SNDR
-below 56 dB, and a flipped correction sign in the controller, which the cocotb bench catches). Both
-passed every check.
+`signoff/core.toml` runs DRC (the kit's KLayout deck and Magic's full rules), LVS and the LEF check on all
+six cells, the rows of each block alone, and three planted layout faults (a dummy gate of Comp1 on its
+input, a wider S2, and a unit of capacitor 8 of the main DAC wired to capacitor 7). `signoff/heacal.toml`
+runs the converter's rows and its two planted faults (the bridge of the main DAC drawn with two units in
+the schematic and the layout, which takes the model's SNDR below 56 dB, and a flipped correction sign in
+the controller, which the cocotb bench catches). Every fault was caught.
 
 | Part | Area |
 |---|---|
-| comp1 | 276 um2 (15.4 um x 17.95 um), drawn |
-| comp2 | 6482 um2 (60.3 um x 107.5 um), drawn |
-| vcm_switch | 56 um2 (6.32 um x 8.86 um), drawn |
-| Main and calibration DACs, both halves | about 8,270 um2, estimated from the MIM count and pitch |
+| cdac (main DAC half), two | 5,113 um2 each (10,225 um2), drawn |
+| caldac (calibration DAC half), two | 1,829 um2 each (3,658 um2), drawn |
+| bootsw (bootstrapped switch), two | 1,908 um2 each (3,816 um2), drawn |
+| comp1 | 276 um2, drawn |
+| comp2 | 6,482 um2, drawn |
+| vcm_switch | 56 um2, drawn |
+| Analog blocks | 24,513 um2, the sum of the drawn cells, without the wiring between them |
 | Controller | 21,732 um2 of standard cells (sky130hd, 48 % utilisation), from the flow |
 
-The analog blocks draw 1.64 uA at tt after calibration. The flow reports 232 uW for the controller with
-ss_n40C_1v40 and 353 uW with ff_n40C_1v65 at 8 MHz, at its default switching activity. The datasheet,
-`doc/datasheet.rst`, gives every row at every corner.
+The analog blocks draw 2.14 uA at tt after calibration (1.95 uA from vdd, 0.17 uA from vref and 0.02 uA from
+vcm). The flow reports 232 uW for the controller with ss_n40C_1v40 and 353 uW with ff_n40C_1v65 at 8 MHz,
+at its default switching activity. The datasheet, `doc/datasheet.rst`, gives every row at every corner.
 
-`signoff/pending` lists one item, `bootsw_gate_stress`. The bootstrapped switch's edges put up to 74 mV
-more than vdd across a device for about 2 ns (1.574 V at tt, 1.671 V at fast). That is below the kit's
-1.8 V rating but above the plan's budget of vdd. `make test` prints the list.
+`signoff/pending` lists two budgets of the plan that recorded attempts have not met, each with its best
+figure, and the modes that are not built yet. The bootstrapped switch puts 35 to 106 mV more than VDD across
+a device for a few ns at the edges of `trk`, below the kit's 1.8 V rating. Node X carries 15.0 fF besides
+its MIM units against 5 fF, because Magic counts the metal4 that joins the 48 units on X, while the weight
+error that the budget protects stays within 0.031 LSB. `make test` prints the list.
 
 ## Pins
 
@@ -231,5 +245,7 @@ The design review of the plan, with the test or run that covers each fault, is i
   on those nodes loaded them by its stored state, so the first decision of a frame remembered the last
   decision of the previous one (about 0.75 mV at slow, in a scratch bench of the schematic described in
   `doc/failures.rst`).
-- The `current` bench calibrates before it measures, so it took 170 s in the run of commit bd680cd, over
-  the plan's 2 minutes for a short bench.
+- The benches that run the whole converter slowed by two to four times when the DACs and the switches
+  were extracted, because the extraction adds about 1,000 capacitors to the matrix. In the run of commit
+  ba9beba `dc` took 13.5 to 15.0 minutes a corner, `residual` 3.2 to 4.4 minutes a sample and `current`
+  10.4 minutes, against the plan's 15, 4 and 2 minutes.
