@@ -183,12 +183,11 @@ Performance
 -----------
 
 Every figure in this section comes from the whole ``signoff run`` of both configurations that ``.ci/run``
-made on a clean clone of commit 4c00935, on 22 December 2026, except where a record is named. The source column says where
-each figure comes from. Extracted means the comparator core simulated from its extracted layout, schematic
-means that the DACs, the calibration DACs and the bootstrapped switches are schematics with estimated wire
-loads (with the extracted core where the bench holds it), and model means ``heacal/model.py`` with its
-parameters from block simulations at the same corner. The corners are tt (1.5 V, 27 C), slow (ss, 1.4 V,
-0 C) and fast (ff, 1.6 V, 70 C).
+made on a clean clone of commit ba9beba, on 22 December 2026, except where a record is named. The source
+column says where each figure comes from. Extracted means that every analog block is simulated from its
+extracted layout, with estimated wiring between the blocks, and model means ``heacal/model.py`` with its
+parameters from block simulations of the same blocks at the same corner. The corners are tt (1.5 V, 27 C),
+slow (ss, 1.4 V, 0 C) and fast (ff, 1.6 V, 70 C).
 
 .. list-table::
    :header-rows: 1
@@ -202,46 +201,46 @@ parameters from block simulations at the same corner. The corners are tt (1.5 V,
      - Source
    * - SNDR after calibration, 245 kHz at -0.5 dBFS (dB)
      - at least 56
-     - 59.77
-     - 60.32
-     - 58.89
+     - 59.71
+     - 60.15
+     - 58.81
      - model
    * - SFDR after calibration (dB)
      - at least 72 (stretch)
-     - 79.05
-     - 80.58
-     - 78.56
+     - 77.40
+     - 79.90
+     - 78.35
      - model
    * - SNDR without calibration (dB)
-     -
-     - 47.66
-     - 48.00
-     - 47.24
+     - 
+     - 48.74
+     - 48.58
+     - 48.93
      - model
    * - SNDR with 4 averaged repeats (dB)
-     -
-     - 59.93
-     - 60.26
-     - 59.10
+     - 
+     - 59.91
+     - 60.17
+     - 59.06
      - model
    * - Code error of eight DC inputs, offset and gain removed (LSB)
      - at most 1.5
      - 0.28
      - 0.08
      - 0.28
-     - schematic
+     - extracted
    * - Model against transistors on those inputs (LSB)
      - at most 0.5
-     - 0.028
-     - 0.148
-     - 0.129
-     - model and schematic
+     - 0.093
+     - 0.066
+     - 0.086
+     - model and extracted
    * - Residual codes against the capacitors, 10 mismatch runs (LSB)
      - at most 0.5
-     -
-     - 0.041
-     -
-     - schematic
+     - 
+     - 0.063
+     - 
+     - extracted
    * - Comp1 decision time for 1 mV (ns)
      - at most 15
      - 6.03
@@ -262,18 +261,18 @@ parameters from block simulations at the same corner. The corners are tt (1.5 V,
      - extracted
    * - Supply, reference and common-mode current at 500 kS/s, Comp2 off (uA)
      - at most 8
-     - 1.64
-     -
-     -
-     - schematic
+     - 2.14
+     - 
+     - 
+     - extracted
    * - Code error at 1.3 V (LSB)
      - at most 1.5 (stretch)
-     -
-     - 1.03
-     -
-     - schematic
+     - 
+     - 1.59 (missed)
+     - 
+     - extracted
 
-The rows below guard the design's own hazards and the controller.
+The rows below guard the design's own hazards, the drawn blocks alone and the controller.
 
 .. list-table::
    :header-rows: 1
@@ -290,47 +289,47 @@ The rows below guard the design's own hazards and the controller.
      - 1
      - 1
      - 1
-     - schematic
+     - extracted
    * - Searches ended at code 0 or 127
      - 0
      - 0
      - 0
      - 0
-     - schematic
+     - extracted
    * - Read-back residuals against the capacitors (LSB)
      - at most 0.5
-     - 0.030
-     - 0.040
-     - 0.058
-     - schematic
+     - 0.053
+     - 0.044
+     - 0.055
+     - extracted
    * - Inputs of +/-1.05 V not at codes 1023 and 0
      - 0
      - 0
      - 0
      - 0
-     - schematic
+     - extracted
    * - Node X during conversion, lowest and highest (V)
      - 0.06 to 0.94
-     - 0.184 to 0.819
-     - 0.185 to 0.818
-     - 0.183 to 0.819
-     - schematic
+     - 0.184 to 0.817
+     - 0.185 to 0.817
+     - 0.182 to 0.818
+     - extracted
    * - Node X during the MSB and MSB-1 measurements (V)
      - 0.06 to 0.94
-     - 0.313 to 0.676
-     - 0.321 to 0.674
-     - 0.302 to 0.677
-     - schematic
+     - 0.313 to 0.674
+     - 0.321 to 0.673
+     - 0.304 to 0.675
+     - extracted
    * - Input switches' gate-to-channel voltage (V)
      - at most 1.8
-     - 1.35
-     - 1.27
-     - 1.45
-     - schematic
+     - 1.39
+     - 1.29
+     - 1.48
+     - extracted
    * - Comp1's net kickback onto the top plates (mV)
      - at most 0.16
-     -
-     -
+     - 
+     - 
      - 0.00003
      - extracted
    * - S1 and S2 differential error after 2 us (LSB)
@@ -339,35 +338,65 @@ The rows below guard the design's own hazards and the controller.
      - 0.0054
      - 0.0078
      - extracted
+   * - LSB group against capacitor 4, one main DAC half (LSB)
+     - within +/-0.15
+     - 0.003
+     - 0.029
+     - -0.031
+     - extracted
+   * - Node X's capacitance besides its MIM units (fF)
+     - at most 5
+     - 15.0 (missed)
+     - 15.0
+     - 15.0
+     - extracted
+   * - Calibration DAC step against 1/8 LSB, one half (%)
+     - within +/-10
+     - -0.05
+     - -0.19
+     - 0.13
+     - extracted
+   * - Calibration DAC steps of the wrong sign over 128 codes
+     - 0
+     - 0
+     - 0
+     - 0
+     - extracted
+   * - VDD less the largest voltage across a switch device (mV)
+     - at least 0
+     - -46 (missed)
+     - -106 (missed)
+     - -35 (missed)
+     - extracted
    * - Failed checks of the controller's cocotb bench
      - 0
      - 0 of 790
-     -
-     -
+     - 
+     - 
      - RTL in Icarus, with the model
    * - Outputs unknown after reset
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - RTL in Icarus
    * - Worst setup slack, slow and fast Liberty of the flow, 5 % derate (ns)
      - at least 0
-     -
+     - 
      - 15.08
      - 19.71
      - the flow, routed
    * - Worst hold slack, slow and fast Liberty of the flow, 5 % derate (ns)
      - at least 0
-     -
+     - 
      - 0.647
      - 0.210
      - the flow, routed
    * - Violations left by the router
      - 0
      - 0
-     -
-     -
+     - 
+     - 
      - the flow
 
 The SNDR and SFDR use the committed capacitor deviations with 3 LSB of MSB residual planted in both
@@ -452,20 +481,19 @@ Power
      - Current at tt, 1.5 V, 500 kS/s
      - Source
    * - vdd (analog blocks and their drivers)
-     - 1.51 uA
-     - schematic, ``current``
+     - 1.95 uA
+     - extracted, ``current``
    * - vref
-     - 0.12 uA
-     - schematic, ``current``
+     - 0.17 uA
+     - extracted, ``current``
    * - vcm
      - 0.02 uA
-     - schematic, ``current``
+     - extracted, ``current``
 
-The analog blocks take 2.4 uW at tt after calibration, with Comp2 off. The controller is excluded from
-these currents. The flow's power report
-gives it 232 uW with the ss_n40C_1v40 library and 353 uW with ff_n40C_1v65 at 8 MHz,
-with the flow's default switching activity of 0.1 on every input, so its clock tree and registers dominate
-the converter's power.
+The analog blocks take 3.2 uW at tt after calibration, with Comp2 off. The controller is excluded from
+these currents. The flow's power report gives it 232 uW with the ss_n40C_1v40 library and 353 uW with
+ff_n40C_1v65 at 8 MHz, with the flow's default switching activity of 0.1 on every input, so its clock tree
+and registers dominate the converter's power. Its power from its own switching is not measured yet.
 
 Area
 ----

@@ -216,7 +216,7 @@ SNDR over the supply
 --------------------
 
 ``make supply`` runs the model bench at tt, slow and fast, each at 1.3, 1.4, 1.5 and 1.6 V, two runs at a
-time, and writes ``build/records/supply.csv``. On the working tree after commit f724664, SNDR after
+time, and writes ``build/records/supply.csv``. On commit 627faaf, with every block extracted, SNDR after
 calibration (model, in dB):
 
 .. list-table::
@@ -227,26 +227,28 @@ calibration (model, in dB):
      - slow
      - fast
    * - 1.3 V
-     - 59.59
-     - 60.24
-     - 58.70
+     - 59.65
+     - 60.08
+     - 58.78
    * - 1.4 V
-     - 59.70
-     - 60.32
-     - 58.77
+     - 59.61
+     - 60.15
+     - 58.80
    * - 1.5 V
-     - 59.77
-     - 60.28
-     - 58.95
+     - 59.71
+     - 60.25
+     - 58.84
    * - 1.6 V
-     - 59.72
-     - 60.21
-     - 58.89
+     - 59.71
+     - 60.20
+     - 58.81
 
-Every point meets the specification's 56 dB. The first run of the target failed at fast and 1.5 V,
-because the operating point of the tracking deck needed gmin stepping, which the bench refuses. The tracking and
-array decks now power up from zero with the transient's initial conditions, and the run above has no
-failure. That run took 4 min 2 s on two cores and 7 min 45 s of CPU.
+Every point meets the specification's 56 dB, within 0.2 dB of the figures with the DACs and the switch on
+their schematics. That run took about 10 minutes on two cores, beside other runs. An earlier form of the
+target failed at fast and 1.5 V, because the operating point of the tracking deck needed gmin stepping,
+which the bench refuses. The tracking and array decks power up from zero with the transient's initial
+conditions. With the 20 um boost capacitor the tracking deck also holds for 400 ns before it tracks, so
+that the capacitor is charged at slow and 1.3 V.
 
 Yield
 -----
