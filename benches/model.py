@@ -506,16 +506,20 @@ def record_linearity(parameters, devs, table, path):
     print(f"inl_max_lsb = {np.max(np.abs(inl)):.4f}")
 
 
-def record_yield(parameters, seeds, path):
+def record_yield(parameters, table, netlist, seeds, path):
+    """Yield over seeds, each set in the deviation capacitors of the simulated arrays, wiring included."""
     print(f"recording the yield over {seeds} seeds at both matching statements (model)", flush=True)
     rows = []
     for matching in sorted(deviations.MATCHING):
         passed_sndr = passed_error = 0
         for seed in range(1, seeds + 1):
             devs = deviations.generate(seed, matching)
-            codes, cycles, controller = sine_record(parameters, devs, 0, seed=seed)
+            seeded = model.with_deviations(parameters, table, devs, prefix="")
+            halves = model.halves_from_table(parameters, seeded, netlist, prefix="")
+            codes, cycles, controller = sine_record(parameters, devs, 0, seed=seed, halves=halves)
             sndr, _, _ = spectrum.measure(codes, cycles, model.CODES)
-            error, fine_error = carry_errors(parameters, devs, seed=seed)
+            halves = model.halves_from_table(parameters, seeded, netlist, prefix="")
+            error, fine_error = carry_errors(parameters, devs, seed=seed, halves=halves)
             passed_sndr += sndr >= 56.0
             passed_error += error <= 1.5
             rows.append((parameters.corner, f"{float(os.environ['SIGNOFF_VDD']):g}", matching, seed,
@@ -567,7 +571,7 @@ def main():
     record = os.environ.get("HEACAL_YIELD")
     if record:
         seeds = int(os.environ.get("HEACAL_YIELD_SEEDS", "200"))
-        record_yield(parameters, seeds, ROOT / record)
+        record_yield(parameters, table, runner.netlist_text(environment()), seeds, ROOT / record)
 
 
 if __name__ == "__main__":

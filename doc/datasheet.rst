@@ -417,10 +417,10 @@ The spectrum below is the fast corner's record at 1.6 V, the corner with the low
 Linearity
 ---------
 
-The code error over every code comes from the model at tt (``make linearity``). The largest DNL is 0.27 LSB
-and the largest INL 0.25 LSB, and the converter is monotonic. The peaks lie at the carries of capacitors 8
-to 6, every 64 codes, where the leftover of the planted residual and the rounding of the correction add
-up.
+The code error over every code comes from the model at tt with every block extracted (``make linearity``,
+recorded in ``doc/records.rst``). The largest DNL is 0.22 LSB and the largest INL 0.24 LSB, and the
+converter is monotonic. The peaks lie at the carries of capacitors 8 to 6, where the leftover of the
+planted residual and the rounding of the correction add up.
 
 .. image:: code_error.png
    :alt: DNL and INL of the calibrated model over every code at tt
@@ -430,7 +430,8 @@ Yield
 
 ``make yield`` converts 200 seeds of capacitor deviations at each of the kit's two MIM matching statements
 (0.47 %·um, which the sign-off simulates, and 2.8 %·um of the kit's older per-device model), without a
-planted residual. The table gives how many seeds meet the specification's limits.
+planted residual, each seed in the deviation capacitors of the extracted arrays (model, recorded in
+``doc/records.rst``). The table gives how many seeds meet the specification's limits.
 
 .. list-table::
    :header-rows: 1
@@ -445,7 +446,7 @@ planted residual. The table gives how many seeds meet the specification's limits
      - 200 of 200
    * - slow, 1.4 V
      - 2.8 %·um
-     - 199 of 200 (lowest 55.84 dB)
+     - 198 of 200 (lowest 55.90 dB)
      - 200 of 200
    * - tt, 1.5 V
      - 0.47 %·um
@@ -453,7 +454,7 @@ planted residual. The table gives how many seeds meet the specification's limits
      - 200 of 200
    * - tt, 1.5 V
      - 2.8 %·um
-     - 197 of 200 (lowest 55.55 dB)
+     - 197 of 200 (lowest 55.79 dB)
      - 200 of 200
 
 No calibration search saturated. A scratch run of the model traced the lowest seed at slow (seed 32) to

@@ -255,9 +255,10 @@ Yield
 
 ``make yield`` runs the model bench at slow and 1.4 V and at tt and 1.5 V with ``HEACAL_YIELD`` set. With
 the block simulations of that corner, it draws seeds 1 to 200 of ``heacal.deviations.generate`` at each of
-the kit's two MIM matching statements (no planted residual), calibrates each set with noise on, and
-converts the sine and the eight inputs of ``dc``. The results are in ``build/records/yield.csv``. On the
-working tree after commit f724664 (model):
+the kit's two MIM matching statements (no planted residual), puts each set into the deviation capacitors of
+the simulated arrays, so that the extracted wiring stays where it is drawn, calibrates each set with noise
+on, and converts the sine and the eight inputs of ``dc``. The results are in ``build/records/yield.csv``.
+On commit 627faaf with that change to the yield record (model, every block extracted):
 
 .. list-table::
    :header-rows: 1
@@ -271,34 +272,35 @@ working tree after commit f724664 (model):
    * - slow, 1.4 V
      - 0.47 %·um
      - 200 of 200
-     - 59.56 dB
+     - 59.99 dB
      - 200 of 200
      - 0.88 LSB
    * - slow, 1.4 V
      - 2.8 %·um
-     - 199 of 200
-     - 55.84 dB (seed 32)
+     - 198 of 200
+     - 55.90 dB (seeds 153 and 32)
      - 200 of 200
-     - 1.18 LSB
+     - 1.17 LSB
    * - tt, 1.5 V
      - 0.47 %·um
      - 200 of 200
-     - 59.18 dB
+     - 59.51 dB
      - 200 of 200
      - 0.88 LSB
    * - tt, 1.5 V
      - 2.8 %·um
      - 197 of 200
-     - 55.55 dB (seeds 32, 66, 153)
+     - 55.79 dB (seeds 32, 153, 66)
      - 200 of 200
-     - 1.25 LSB
+     - 1.17 LSB
 
 No search saturated in any of the 800 sets. At the kit's older 2.8 %·um statement, the mismatch of
 capacitor 4 and of the LSB sub-array, which calibration does not measure, takes the few failing seeds
 below 56 dB. In a scratch run of the model with the typical parameters, not kept, seed 32 gave 55.55 dB as
-drawn and 59.99 dB with exact units for capacitors 4 to 0 and the termination. The code error is
-taken from the output codes, as the specification's row takes it. The fine code error is also in the
-file. The whole target took 1 min 37 s on two cores and 3 min of CPU.
+drawn and 59.99 dB with exact units for capacitors 4 to 0 and the termination, with the schematic arrays.
+The code error is taken from the output codes, as the specification's row takes it. The fine code error is
+also in the file. An earlier form of the record, which rebuilt each half from its units alone, took the
+extracted wiring of X as capacitance to ground and gave 195 of 200 at 2.8 %·um at both corners.
 
 Planted fault
 -------------

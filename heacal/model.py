@@ -159,6 +159,22 @@ def halves_from_table(parameters, table, netlist, prefix="xdut."):
     return result
 
 
+def with_deviations(parameters, table, devs, prefix="xdut."):
+    """A capacitor table whose deviation capacitors carry another deviation set, at this corner's units."""
+    result = dict(table)
+    for half in deviation_sets.HALVES:
+        for group, count in deviation_sets.GROUPS:
+            name = f"c.{prefix}xdev{half}.c{group}"
+            if name not in result:
+                raise ValueError(f"the capacitor table has no {name}")
+            result[name] = parameters.unit_f * sum(devs[half][f"{group}_{k}"] for k in range(count))
+        name = f"c.{prefix}xdev{half}.c{deviation_sets.TRIM}"
+        if name not in result:
+            raise ValueError(f"the capacitor table has no {name}")
+        result[name] = parameters.trim_f * devs[half][deviation_sets.TRIM]
+    return result
+
+
 def fit_top_parasitic(parameters, halves, attenuation):
     """Top-plate parasitic of both halves that gives a measured attenuation k, by bisection."""
     def trial(parasitic):

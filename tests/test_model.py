@@ -241,3 +241,22 @@ def test_supply_record_keeps_failed_runs(tmp_path):
                                                "tt,1.3,58.250,ran"]
     with pytest.raises(ValueError):
         records.supply(output, tmp_path / "absent")
+
+
+def test_a_deviation_set_replaces_the_deviation_capacitors():
+    parameters = model.Parameters.nominal()
+    table = {f"c.xdut.xdev{half}.c{group}": 1.0 for half in "pn" for group, _ in deviations.GROUPS}
+    table.update({f"c.xdut.xdev{half}.cgt": 1.0 for half in "pn"})
+    table["c.xdut.xcdacp.x1.c1"] = 9e-15
+    devs = {half: dict.fromkeys(deviations.unit_names(), 0.0) for half in "pn"}
+    for k in range(16):
+        devs["n"][f"8_{k}"] = 0.01
+    devs["p"]["gt"] = -0.02
+    seeded = model.with_deviations(parameters, table, devs)
+    assert seeded["c.xdut.xdevn.c8"] == pytest.approx(16 * 0.01 * parameters.unit_f)
+    assert seeded["c.xdut.xdevp.c8"] == 0.0
+    assert seeded["c.xdut.xdevp.cgt"] == pytest.approx(-0.02 * parameters.trim_f)
+    assert seeded["c.xdut.xcdacp.x1.c1"] == 9e-15 and table["c.xdut.xdevn.c8"] == 1.0
+    del table["c.xdut.xdevn.c3"]
+    with pytest.raises(ValueError):
+        model.with_deviations(parameters, table, devs)
