@@ -305,9 +305,8 @@ extracted wiring of X as capacitance to ground and gave 195 of 200 at 2.8 %·um 
 Planted fault
 -------------
 
-``tests/faults/cdac_bridge_unit.patch`` leaves one of the three bridge units out of ``cells/cdac.spice``.
-The model bench reads every capacitor of its own array simulation, so the model converts with the short
-bridge. On a patched copy of the working tree after commit f724664, ``signoff sim signoff/heacal.toml
-model --corner tt,slow,fast`` gave an SNDR of 41.81 dB to 41.93 dB (model), against the specification's
-56 dB. Each measured capacitor read about 5 LSB above its lower group, and the MSB searches of both halves
-ended at codes 0 and 127.
+``tests/faults/cdac_bridge_unit.patch`` leaves one of the three bridge units out of ``cells/cdac.spice`` and
+out of ``layout/cdac.tcl``, so that LVS still matches and the extracted array carries the short bridge. The
+model bench reads every capacitor of its own array simulation, so the model converts with it. On a patched
+copy of commit b69ee1b with the layouts rebuilt, ``signoff sim signoff/heacal.toml model --corner
+tt,fast,slow`` gave an SNDR of 41.89 dB to 41.98 dB (model), against the specification's 56 dB.
