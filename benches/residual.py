@@ -18,21 +18,8 @@ def deck(env):
     folder = env["SIGNOFF_DIR"]
     return f"""* Heacal residual bench, written by benches/residual.py
 {runner.includes(env, ROOT / 'netlist' / 'deviations.spice', ROOT / 'netlist' / 'heacal.spice')}
-.model heacal_ctrl_model d_cosim simulation="ivlng" sim_args=["{ROOT / 'build' / 'heacal_ctrl.vvp'}"] delay=1n
-
-* supplies through their source impedance
-vsupply supply 0 {{vdd}}
-rsupply supply vdd 1
-vreference reference 0 {{vref}}
-rreference reference vref 10
-vcommon common 0 {{vcm}}
-rcommon common vcm 10
-
-* clock, reset and calibration enable
-vclock clock_source 0 pulse(0 {{vdd}} 0 1n 1n 61.5n 125n)
-rclock clock_source clk 50
-vreset reset_source 0 pwl(0 0 300n 0 301n {{vdd}})
-rreset reset_source rst_n 50
+{runner.converter_sources(300.0)}
+* calibration enable
 vcal_en cal_en 0 {{vdd}}
 vcal_avg1 cal_avg1 0 0
 vcal_avg0 cal_avg0 0 0

@@ -51,3 +51,24 @@ def simulate(env, name, text, stepping_fails=True, failed=FAILED):
     if stepping_fails and noise.STEPPING.search(log):
         raise RuntimeError(f"{name}: the operating point needed stepping, see {folder / name}.log")
     return log
+
+
+def converter_sources(reset_ns):
+    """The controller's co-simulation model, and the supplies, clock and reset of a whole-converter deck."""
+    image = ROOT / "build" / "heacal_ctrl.vvp"
+    return f""".model heacal_ctrl_model d_cosim simulation="ivlng" sim_args=["{image}"] delay=1n
+
+* supplies through their source impedance
+vsupply supply 0 {{vdd}}
+rsupply supply vdd 1
+vreference reference 0 {{vref}}
+rreference reference vref 10
+vcommon common 0 {{vcm}}
+rcommon common vcm 10
+
+* clock and reset
+vclock clock_source 0 pulse(0 {{vdd}} 0 1n 1n 61.5n 125n)
+rclock clock_source clk 50
+vreset reset_source 0 pwl(0 0 {reset_ns:g}n 0 {reset_ns + 1:g}n {{vdd}})
+rreset reset_source rst_n 50
+"""
