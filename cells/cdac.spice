@@ -109,9 +109,8 @@ xcg_25 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcg_26 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 xcg_27 x vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 * The trim balances the LSB group's weight error at slow against fast with node X as extracted
-* (15.0 fF besides its MIMs) and the top-plate risers as drawn. Any change to the X wiring or to the
-* coupling of capacitor 4 onto the top plate moves the balance, so refit the trim with it.
-xcgt x vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
+* (15.0 fF besides its MIMs). Any change to the X wiring moves the balance, so refit the trim with it.
+xcgt x vss sky130_fd_pr__cap_mim_m3_1 w=1.25 l=1.25
 
 * control inverters
 xtrk_p trkb trk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -12,8 +12,7 @@ load cdac
 # has a 0.53 um tab below it for its via2, which sets the row pitch.
 set px 3.5
 set py 3.9
-set trim_size 1.4
-set riser_space 1.0
+set trim_size 1.25
 
 # Array contents, rows from the bottom, columns 0 to 19 (MSB centroid 0 to 7, node X block 8 to 19)
 # Capacitors 8 to 5 are point-symmetric about the centre of columns 0 to 7; D is a dummy on vss.
@@ -48,17 +47,7 @@ proc unit_net {r c} {
 }
 
 # Capm corner of unit (r, c)
-# The riser gaps of the MSB centroid (-1, 1, 3, 5 and 7) are wider by riser_space, and its columns move
-# left so that node X stays put. Coupling from the bottom plates to the top plate is charge that S1 and
-# S2 must also remove while tracking, which they only just finish at slow and 1.3 V.
-proc ux {c} {
-    global px riser_space
-    if {$c >= 8} {
-        return [expr {$c * $px}]
-    }
-    set wide [expr {$c < 0 ? 5 : 4 - $c / 2}]
-    return [expr {$c * $px - $wide * $riser_space}]
-}
+proc ux {c} { global px; return [expr {$c * $px}] }
 proc uy {r} { global py; return [expr {$r * $py}] }
 
 # Track gap of each column
@@ -69,7 +58,7 @@ proc track_gap {c} {
     }
     return [expr {$c % 2 == 0 ? $c : $c - 1}]
 }
-proc gap_x {g} { return [expr {([ux $g] + 2.0 + [ux [expr {$g + 1}]]) / 2.0}] }
+proc gap_x {g} { global px; return [expr {$g * $px + 2.75}] }
 
 puts "cdac: drawing the array"
 
@@ -171,7 +160,7 @@ for {set r 0} {$r <= 3} {incr r} {
             set cx [expr {$left ? $x + 0.24 : $x + 1.76}]
             if {$net ne "D"} {
                 unit_contact $cx [expr {$y + 1.0}]
-                lappend top_contacts [list $cx [expr {$y + 1.0}] [expr {$left ? $c - 1 : $c}]]
+                lappend top_contacts [list $cx [expr {$y + 1.0}] [expr {$left ? "left" : "right"}]]
             }
         } elseif {$net ne "T"} {
             # Node X contact on the spine side
@@ -297,8 +286,9 @@ foreach g $risers {
 }
 paint_wire m4 0.33 [gap_x -1] $bus_y [gap_x 7] $bus_y
 foreach contact $top_contacts {
-    lassign $contact cx cy g
-    paint_wire m4 0.33 $cx $cy [gap_x $g] $cy
+    lassign $contact cx cy side
+    set rx [expr {$side eq "left" ? $cx - 0.24 - 0.75 : $cx - 1.76 + 2.75}]
+    paint_wire m4 0.33 $cx $cy $rx $cy
 }
 set top_x [gap_x 3]
 paint_wire m4 0.33 $top_x $bus_y $top_x [expr {$ring_y2 + 0.5}]

@@ -162,7 +162,7 @@ from reset release until `cal_done` rises.
 
 The main DAC half is a split array: 16, 8, 4, 2 and 1 Cu on the top plate, 8, 4, 2 and 1 Cu and a 1 Cu
 termination on node X, and a 3 Cu bridge whose top plate (capm) is on X. Node X also carries 28 Cu and a
-1.4 um trim MIM to ground, so that it holds about 45 Cu with its extracted wiring and stays between about
+1.25 um trim MIM to ground, so that it holds about 45 Cu with its extracted wiring and stays between about
 0.19 V and 0.81 V at full scale. The trim is fitted to the extracted node X so that the weight of the LSB
 group against capacitor 4 is balanced over the corners. The unit Cu is a 2 um x 2 um MIM (9.25 fF at tt).
 Capacitors 8 to 5 are placed common-centroid in the array, the capacitors on X sit in one block beside
