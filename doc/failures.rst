@@ -181,6 +181,19 @@ Main DAC layout
   footprints: metal2 jogs in the row gaps, metal1 in the column gaps.
 - With 16.7 fF on X the balance point of the trim was about 0.975 um, below the kit's smallest MIM of 1 um.
   The lighter node X moved it to 1.25 um, where slow and fast are within 0.002 LSB of each other.
+- ``signoff sim signoff/heacal.toml dc --corner slow --at vdd=1.3`` read 1.588 LSB for
+  ``cal_low_supply`` (fine error +1.29 LSB at -0.94 V, model 0.00 LSB), and 0.476 LSB with the main DAC
+  on its schematic. The top plates do not return to vcm while tracking. After +0.94 V the plates' move to
+  -0.94 V lifts ``top_n`` to 1.18 V, S1 and S2 (gates 0.8 V above vcm) pull it down at about 1.8 mV/ns,
+  and it is still 3.6 mV high when they open. The drawn risers add 6.5 fF from the bottom plates onto the
+  top plate, whose charge S1 and S2 must also remove. A deck on the cell alone at slow and 1.3 V (extracted
+  ``bootsw`` and ``vcm_switch``, one half stepped from 0.03 V to 0.97 V) leaves the top plate 8.8 mV high,
+  against 5.4 mV on the schematic, 6.6 mV without those couplings and 0.01 mV with a second
+  ``vcm_switch`` in parallel.
+- The conversion itself settles to 0.001 LSB in both netlists, and a wider X reset changes nothing,
+  because X and the top plate are released together. Widening the five riser gaps by 1 um cut the coupling
+  to 5.4 fF but left the row at 1.588 LSB, so it was dropped. The repair lies in S1 and S2 or in the
+  tracking time.
 
 Calibration DAC layout
 ----------------------
