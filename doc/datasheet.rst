@@ -575,5 +575,9 @@ Two budgets of the plan are missed after recorded attempts, and both are listed 
   5 fF. The weight of the LSB group against capacitor 4, which that budget protects, stays within 0.031 LSB
   at every corner.
 
+The stretch row of the code error at 1.3 V is missed with every block extracted (1.59 LSB at slow against
+1.5 LSB). At slow and 1.3 V, S1 and S2 do not bring the top plates back to Vcm within the four tracking
+cycles after a large input step. Calibration itself still converges there.
+
 The controller's power from its own switching, recalibration on request, standby and lower sample rates
 are not built yet.

@@ -143,8 +143,7 @@ Bootstrapped switch
 - Extracted, the 12 um boost capacitor (about 0.3 pF) left ``vg`` only 0.77 of VDD above a 1 V input at
   slow and 1.3 V, against 0.89 on the first schematic, because the stronger discharge cascodes, the array
   switches and the wiring put about 90 fF on ``vg`` and ``top``. The model bench's tracking lag at 1 V
-  input rose from 1.7 ns to 6.6 ns, and ``cal_low_supply`` read 1.59 LSB at -0.94 V in a whole run of the
-  earlier switch. The capacitor is 20 um now (0.90 of VDD extracted, 1.71 ns at 1.3 V and 1.32 ns at
+  input rose from 1.7 ns to 6.6 ns. The capacitor is 20 um now (0.90 of VDD extracted, 1.71 ns at 1.3 V and 1.32 ns at
   1.4 V). The higher boost takes the discharge cascode's drain to source 106 mV over VDD at slow, where it
   was 47 mV.
 - The model bench's tracking deck held for only 40 ns after power-up before it tracked, which does not

@@ -175,7 +175,8 @@ f724664, one run at each corner's own supply. The model reproduces the leftover 
 at the major carries. At tt the fine errors at +/-0.5 LSB are -0.126 and +0.128 LSB on transistors and
 -0.099 and +0.130 LSB in the model, and every residual code D of the model equals the transistors'.
 At slow and 1.3 V, where only the stretch row ``cal_low_supply`` is judged, the transistors lose accuracy
-at -0.94 V and the two differ by 0.757 LSB. The model has no figure of that low-supply effect.
+at -0.94 V and the two differ by 0.757 LSB. The model leaves out the top plates' return to vcm while they
+track, which S1 and S2 do not finish there after a large step (``doc/failures.rst``, Main DAC layout).
 
 Code error over every code
 --------------------------
