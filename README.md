@@ -38,11 +38,12 @@ with its reason.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean
-clone of commit ba9beba (22 December 2026), with an empty HOME. Every analog block is simulated from its
+clone of commit 0d2e113 (22 December 2026), with an empty HOME. Every analog block is simulated from its
 extracted layout, and only the wiring between the blocks is estimated. The model rows come from
 `heacal/model.py` with its parameters from block simulations of the same extracted blocks at the same
 corner. Worst is the worst over the corners that the row names, and over every mismatch sample where it
-has them. That run took 33 minutes 30 s on 8 cores, about 190 CPU minutes in all. `signoff/heacal.toml`
+has them. That run took 36 minutes 42 s on 8 cores. A run of commit ba9beba, whose cells are the same,
+gave the same figures in 33 minutes 30 s. `signoff/heacal.toml`
 ended in SIGNOFF PASS and `signoff/core.toml` in SIGNOFF OPEN, with two of the plan's budgets unmet and
 listed in `signoff/pending`.
 
@@ -252,4 +253,5 @@ The design review of the plan, with the test or run that covers each fault, is i
 - The benches that run the whole converter slowed by two to four times when the DACs and the switches
   were extracted, because the extraction adds about 1,000 capacitors to the matrix. In the run of commit
   ba9beba `dc` took 13.5 to 15.0 minutes a corner, `residual` 3.2 to 4.4 minutes a sample and `current`
-  10.4 minutes, against the plan's 15, 4 and 2 minutes.
+  10.4 minutes, against the plan's 15, 4 and 2 minutes, and the whole run took about 190 CPU minutes
+  against the plan's 180.
