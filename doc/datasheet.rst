@@ -183,7 +183,7 @@ Performance
 -----------
 
 Every figure in this section comes from the whole ``signoff run`` of both configurations that ``.ci/run``
-made on a clean clone of commit 0d2e113, on 22 December 2026, except where a record is named. The source
+made on a clean clone of commit b6eafb0, on 22 December 2026, except where a record is named. The source
 column says where each figure comes from. Extracted means that every analog block is simulated from its
 extracted layout, with estimated wiring between the blocks, and model means ``heacal/model.py`` with its
 parameters from block simulations of the same blocks at the same corner. The corners are tt (1.5 V, 27 C),

@@ -38,12 +38,12 @@ with its reason.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations that `.ci/run` made on a clean
-clone of commit 0d2e113 (22 December 2026), with an empty HOME. Every analog block is simulated from its
+clone of commit b6eafb0 (22 December 2026), with an empty HOME. Every analog block is simulated from its
 extracted layout, and only the wiring between the blocks is estimated. The model rows come from
 `heacal/model.py` with its parameters from block simulations of the same extracted blocks at the same
 corner. Worst is the worst over the corners that the row names, and over every mismatch sample where it
-has them. That run took 36 minutes 42 s on 8 cores. A run of commit ba9beba, whose cells are the same,
-gave the same figures in 33 minutes 30 s. `signoff/heacal.toml`
+has them. That run took 27 minutes 1 s on 8 cores. Runs of commits ba9beba and 0d2e113, whose cells are the
+same, gave the same figures in 33 minutes 30 s and 36 minutes 42 s, beside other work on the machine. `signoff/heacal.toml`
 ended in SIGNOFF PASS and `signoff/core.toml` in SIGNOFF OPEN, with two of the plan's budgets unmet and
 listed in `signoff/pending`.
 
