@@ -43,7 +43,7 @@ extracted layout, and only the wiring between the blocks is estimated. The model
 `heacal/model.py` with its parameters from block simulations of the same extracted blocks at the same
 corner. Worst is the worst over the corners that the row names, and over every mismatch sample where it
 has them. That run took 27 minutes 1 s on 8 cores. Runs of commits ba9beba and 0d2e113, whose cells are the
-same, gave the same figures in 33 minutes 30 s and 36 minutes 42 s, beside other work on the machine. `signoff/heacal.toml`
+same, gave the same figures in 33 minutes 30 s and 36 minutes 42 s. `signoff/heacal.toml`
 ended in SIGNOFF PASS and `signoff/core.toml` in SIGNOFF OPEN, with two of the plan's budgets unmet and
 listed in `signoff/pending`.
 
