@@ -43,19 +43,26 @@ def spice_number(text):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
-def subcircuit(text, name):
-    """Ports and element lines of one subcircuit, continuation lines joined, comments dropped."""
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
     lines = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
             continue
-        if line.startswith("+") and lines:
+        if line.startswith("+"):
+            if not lines:
+                raise ValueError("a continuation line comes first")
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def subcircuit(text, name):
+    """Ports and element lines of one subcircuit, continuation lines joined, comments dropped."""
     inside, ports, body = False, None, []
-    for line in lines:
+    for line in logical_lines(text):
         fields = line.split()
         key = fields[0].lower()
         if key == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():

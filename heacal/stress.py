@@ -8,42 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
+from heacal.capacitors import logical_lines, subcircuit
 from heacal.waveforms import read_raw
 
 MOS_TERMINALS = ("d", "g", "s", "b")
 
 
-def logical_lines(text):
-    """Netlist lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+"):
-            if not lines:
-                raise ValueError("a continuation line comes first")
-            lines[-1] += " " + stripped[1:]
-        else:
-            lines.append(stripped)
-    return lines
-
-
 def read_cell(text, cell):
     """The ports and the kit devices of one subcircuit: (ports, [(name, model, nets)])."""
-    ports = None
+    ports, body = subcircuit(text, cell)
     devices = []
-    for line in logical_lines(text):
-        fields = line.split()
-        keyword = fields[0].lower()
-        if ports is None:
-            if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
-                ports = [field.lower() for field in fields[2:]]
-            continue
-        if keyword == ".ends":
-            break
-        if keyword[0] not in "xm":
+    for fields in body:
+        if fields[0][0].lower() not in "xm":
             continue
         models = [index for index, field in enumerate(fields) if field.lower().startswith("sky130_fd_pr__")]
         if not models:
@@ -54,10 +30,6 @@ def read_cell(text, cell):
         if len(nets) != expected:
             raise ValueError(f"{fields[0]}: {len(nets)} terminals for {model}")
         devices.append((fields[0].lower(), model, nets))
-    else:
-        if ports is None:
-            raise ValueError(f"no subcircuit {cell}")
-        raise ValueError(f"subcircuit {cell} has no .ends")
     if not devices:
         raise ValueError(f"subcircuit {cell} holds no kit device")
     return ports, devices
