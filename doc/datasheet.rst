@@ -210,7 +210,7 @@ slow (ss, 1.4 V, 0 C) and fast (ff, 1.6 V, 70 C).
      - 77.40
      - 79.90
      - 78.35
-     - model
+     - model (missed on transistors at fast, see below)
    * - SNDR without calibration (dB)
      - 
      - 48.74
@@ -399,9 +399,12 @@ The rows below guard the design's own hazards, the drawn blocks alone and the co
      - 
      - the flow
 
-The SNDR and SFDR use the committed capacitor deviations with 3 LSB of MSB residual planted in both
-halves, as ``dc`` does. The code error of the eight DC inputs is judged from the output codes. The
-transistor runs are noiseless, because ngspice's devices make no noise in a transient.
+The SNDR and SFDR use the committed capacitor deviations with 3 LSB of MSB residual planted in both halves,
+as ``dc`` does. The model leaves out Comp1's kickback onto the top plates. On transistors at the fast corner
+that kickback shifts Comp1's late decisions by an amount whose sign follows the code. The converter there
+misses the 72 dB stretch SFDR, and its SNDR is lower than the model's. The code error of the eight DC inputs
+is judged from the output codes. The transistor runs are noiseless, because ngspice's devices make no noise
+in a transient.
 
 Over the supply range the SNDR of the model stays within 0.3 dB at each corner (``make supply``, recorded in
 ``doc/records.rst``).

@@ -58,7 +58,7 @@ listed in `signoff/pending`.
 | comp1_noise: Comp1 input noise, an estimate from .noise | at most 0.6 mV rms | 0.325 mV | fast | met |
 | supply_current: vdd, vref and vcm at 500 kS/s after calibration, Comp2 off | at most 8 uA | 2.14 uA | tt | met |
 | model_agreement: model against transistors on the eight inputs | at most 0.5 LSB | 0.093 LSB | tt (slow 0.066, fast 0.086) | met |
-| sfdr (stretch, model) | at least 72 dB | 77.40 dB | tt (slow 79.90, fast 78.35) | met |
+| sfdr (stretch, model) | at least 72 dB | 77.40 dB | tt (slow 79.90, fast 78.35) | met in the model, missed on transistors at fast |
 | cal_low_supply (stretch): dc at 1.3 V | at most 1.5 LSB | 1.59 LSB | slow at 1.3 V | missed |
 | logic_bench: failed checks of the controller's cocotb bench | 0 | 0 of 790 | RTL in Icarus | met |
 | logic_reset: outputs unknown after reset | 0 | 0 | RTL in Icarus, 24 reset points | met |
@@ -67,14 +67,17 @@ listed in `signoff/pending`.
 | flow_route: violations left by the router | 0 | 0 | | met |
 
 The model's SNDR is 48.6 to 48.9 dB without calibration and 59.1 to 60.2 dB with 4 averaged repeats. The
-flow's slow slacks are the worse of ss_n40C_1v40 and ss_100C_1v40, timed one at a time. The stretch row
-`cal_low_supply` was met at 1.03 LSB while the DACs were schematics, and it is missed with every block
-extracted. Calibration still converges at 1.3 V (read-back residuals within 0.07 LSB, no saturated search),
-but at slow and 1.3 V S1 and S2 do not bring the top plates back to Vcm within the four tracking cycles
-after a large input step, and the drawn array adds 6.5 fF of bottom-plate coupling onto each top plate for
-them to remove. The input of -0.94 V after +0.94 V then converts 1.3 LSB high in fine error. A second S1
-and S2 in parallel removes the error in a scratch deck of one half, so the repair lies in `vcm_switch`,
-whose injection budget it must keep. The row is listed in `signoff/pending`.
+flow's slow slacks are the worse of ss_n40C_1v40 and ss_100C_1v40, timed one at a time. The model leaves out
+Comp1's kickback onto the top plates. On transistors at the fast corner that kickback shifts Comp1's late
+decisions by an amount whose sign follows the code. The converter there misses the 72 dB stretch SFDR, and
+its SNDR is lower than the model's. The stretch row `cal_low_supply` was met at 1.03 LSB while the DACs were
+schematics, and it is missed with every block extracted. Calibration still converges at 1.3 V (read-back
+residuals within 0.07 LSB, no saturated search), but at slow and 1.3 V S1 and S2 do not bring the top plates
+back to Vcm within the four tracking cycles after a large input step, and the drawn array adds 6.5 fF of
+bottom-plate coupling onto each top plate for them to remove. The input of -0.94 V after +0.94 V then
+converts 1.3 LSB high in fine error. A second S1 and S2 in parallel removes the error in a scratch deck of
+one half, so the repair lies in `vcm_switch`, whose injection budget it must keep. The row is listed in
+`signoff/pending`.
 
 The project adds rows of its own, from the reviews of the design:
 
