@@ -70,14 +70,14 @@ The model's SNDR is 48.6 to 48.9 dB without calibration and 59.1 to 60.2 dB with
 flow's slow slacks are the worse of ss_n40C_1v40 and ss_100C_1v40, timed one at a time. The model leaves out
 Comp1's kickback onto the top plates. On transistors at the fast corner that kickback shifts Comp1's late
 decisions by an amount whose sign follows the code. The converter there misses the 72 dB stretch SFDR, and
-its SNDR is lower than the model's. The stretch row `cal_low_supply` was met at 1.03 LSB while the DACs were
-schematics, and it is missed with every block extracted. Calibration still converges at 1.3 V (read-back
-residuals within 0.07 LSB, no saturated search), but at slow and 1.3 V S1 and S2 do not bring the top plates
-back to Vcm within the four tracking cycles after a large input step, and the drawn array adds 6.5 fF of
-bottom-plate coupling onto each top plate for them to remove. The input of -0.94 V after +0.94 V then
-converts 1.3 LSB high in fine error. A second S1 and S2 in parallel removes the error in a scratch deck of
-one half, so the repair lies in `vcm_switch`, whose injection budget it must keep. The row is listed in
-`signoff/pending`.
+its SNDR is lower than the model's. The stretch row
+`cal_low_supply` was met at 1.03 LSB while the DACs were schematics, and it is missed with every block
+extracted. Calibration still converges at 1.3 V (read-back residuals within 0.07 LSB, no saturated search),
+but at slow and 1.3 V S1 and S2 do not bring the top plates back to Vcm within the four tracking cycles
+after a large input step, and the drawn array adds 6.5 fF of bottom-plate coupling onto each top plate for
+them to remove. The input of -0.94 V after +0.94 V then converts 1.3 LSB high in fine error. A second S1
+and S2 in parallel removes the error in a scratch deck of one half, so the repair lies in `vcm_switch`,
+whose injection budget it must keep. The row is listed in `signoff/pending`.
 
 The project adds rows of its own, from the reviews of the design:
 
